@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
-.PHONY: all netlists schematics typical test signoff unit clean
+.PHONY: all netlists typical test signoff unit clean
 
 all: netlists spice/op_guess.spice
 
@@ -20,13 +20,6 @@ build/%.spice: xschem/%.sch
 	@echo "netlisting $*"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/$*.xschem.log; rm -f $@; exit 1; }
-
-# Rewrite the generated schematics
-schematics:
-	cd scripts && python3 make_lpf_core_sch.py ../xschem/lpf_core.sch
-	cd scripts && python3 make_bias_sources_sch.py ../xschem/bias_sources.sch
-	cd scripts && python3 make_io_sch.py ../xschem
-	cd scripts && python3 make_ptat_bias_sch.py ../xschem/ptat_bias.sch
 
 # Run every bench once at the typical corner
 typical: all

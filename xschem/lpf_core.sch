@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lpf_core: state space a = 0.5, b = 1, c = 1.5 (written by scripts/make_lpf_core_sch.py)} 0 -1400 0 0 0.6 0.6 {}
+T {lpf_core: state space a = 0.5, b = 1, c = 1.5} 0 -1400 0 0 0.6 0.6 {}
 T {every npn13G2 has selft=0: self-heating is below 0.1 K at 1 uA, and it stalls the solver at zero current} 0 -1240 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -1300 0 0 {name=p1 lab=vssa}
 C {iopin.sym} 120 -1300 0 0 {name=p2 lab=vlift}

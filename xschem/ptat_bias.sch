@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ptat_bias (written by scripts/make_ptat_bias_sch.py)} 0 -1400 0 0 0.6 0.6 {}
+T {ptat_bias} 0 -1400 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -1300 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 120 -1300 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 240 -1300 0 0 {name=p3 lab=trim2}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vi_input (written by scripts/make_io_sch.py)} 0 -1400 0 0 0.6 0.6 {}
+T {vi_input} 0 -1400 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -1300 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 120 -1300 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 240 -1300 0 0 {name=p3 lab=vinp}

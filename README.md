@@ -84,8 +84,8 @@ mode of 0.80 to 0.85 V at every corner; at m = 0.44 the whole 0.6 to 0.85 V rang
 | out_mirror | xschem/out_mirror.sch | collector cascode of Q6 and a cascoded 1:1 PMOS mirror to iout |
 | ilotra_lpf | spice/ilotra_lpf.spice | hand-written top level; ilotra_lpf_open exposes the three loop-break pairs for the stability benches |
 
-The schematics are written by the scripts in scripts/ (each schematic's title names its writer),
-and `make schematics` writes them again. spice/wire_loads.spice holds the estimated load of each
+Each leaf is an xschem schematic in xschem/, the source that you edit, with the reason for each
+size beside its device. `make` netlists the leaves into build/. spice/wire_loads.spice holds the estimated load of each
 inter-block net, and spice/op_guess.spice gives ngspice operating-point guesses.
 
 ## Tools
