@@ -56,30 +56,30 @@ C {lab_pin.sym} 640 -650 0 0 {name=l23 lab=vlift}
 C {lab_pin.sym} 640 -680 0 0 {name=l24 lab=vssa}
 T {output device, 4 instances} 730 -690 0 0 0.2 0.2 {}
 T {Q7-Q10 loop} 1120 -1180 0 0 0.5 0.5 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -1060 0 0 {name=Q7[47:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1180 -1060 0 0 {name=Q7[95:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1200 -1090 0 0 {name=l25 lab=x1}
 C {lab_pin.sym} 1160 -1060 0 0 {name=l26 lab=c4}
 C {lab_pin.sym} 1200 -1030 0 0 {name=l27 lab=vlift}
 C {lab_pin.sym} 1200 -1060 0 0 {name=l28 lab=vssa}
-T {3 area units of 16 instances, sigma(c) 3.4%} 1290 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -870 0 0 {name=Q8[31:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+T {3 area units of 32 instances, sigma(c) 2.4%} 1290 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -870 0 0 {name=Q8[63:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1200 -900 0 0 {name=l29 lab=ccol}
 C {lab_pin.sym} 1160 -870 0 0 {name=l30 lab=h}
 C {lab_pin.sym} 1200 -840 0 0 {name=l31 lab=c4}
 C {lab_pin.sym} 1200 -870 0 0 {name=l32 lab=vssa}
-T {2 area units of 16 instances} 1290 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -680 0 0 {name=Q9[31:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+T {2 area units of 32 instances} 1290 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -680 0 0 {name=Q9[63:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1200 -710 0 0 {name=l33 lab=m9}
 C {lab_pin.sym} 1160 -680 0 0 {name=l34 lab=m9}
 C {lab_pin.sym} 1200 -650 0 0 {name=l35 lab=vlift}
 C {lab_pin.sym} 1200 -680 0 0 {name=l36 lab=vssa}
-T {2 area units of 16 instances} 1290 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1180 -490 0 0 {name=Q10[31:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+T {2 area units of 32 instances} 1290 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1180 -490 0 0 {name=Q10[63:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1200 -520 0 0 {name=l37 lab=h}
 C {lab_pin.sym} 1160 -490 0 0 {name=l38 lab=h}
 C {lab_pin.sym} 1200 -460 0 0 {name=l39 lab=m9}
 C {lab_pin.sym} 1200 -490 0 0 {name=l40 lab=vssa}
-T {2 area units of 16 instances} 1290 -500 0 0 0.2 0.2 {}
+T {2 area units of 32 instances} 1290 -500 0 0 0.2 0.2 {}
 T {Capacitors} 1680 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 -1060 0 0 {name=C1[15:0] model=cap_cmim w=64.5u l=64.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -1090 0 0 {name=l41 lab=x1}

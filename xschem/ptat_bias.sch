@@ -35,12 +35,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l12 lab=cascode_gate}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=base}
 C {lab_pin.sym} 20 0 0 0 {name=l14 lab=vssa}
 T {level shift, sets the cascode gates to VBE + VGS} 110 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=base}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=base}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vssa}
 C {lab_pin.sym} 20 200 0 0 {name=l18 lab=vssa}
-T {8 units, diode side, selft=0: self-heating below 0.1 K at 1 uA} 110 190 0 0 0.2 0.2 {}
+T {16 units, diode side, selft=0: self-heating below 0.1 K at 1 uA} 110 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RB w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 700 -630 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 700 -570 0 0 {name=l20 lab=b_source}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 680 0 0 0 {name=l30 lab=cascode_gate}
 C {lab_pin.sym} 720 30 0 0 {name=l31 lab=q2_collector}
 C {lab_pin.sym} 720 0 0 0 {name=l32 lab=vssa}
 T {collector cascode, matches MN1 so VCB is near 0} 810 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Q2[63:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 0 {name=Q2[127:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 720 170 0 0 {name=l33 lab=q2_collector}
 C {lab_pin.sym} 680 200 0 0 {name=l34 lab=base}
 C {lab_pin.sym} 720 230 0 0 {name=l35 lab=ptat_r}
 C {lab_pin.sym} 720 200 0 0 {name=l36 lab=vssa}
-T {64 units, N = 8, selft=0: self-heating below 0.1 K at 1 uA} 810 190 0 0 0.2 0.2 {}
+T {128 units, N = 8, sigma of delta-VBE 1.3%, selft=0: self-heating below 0.1 K at 1 uA} 810 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RMAIN w=1u l=15.62u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l37 lab=ptat_r}
 C {lab_pin.sym} 700 430 0 0 {name=l38 lab=string_msb}
