@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
-.PHONY: all netlists typical test signoff unit clean
+.PHONY: all netlists typical crossings test signoff unit clean
 
 all: netlists spice/op_guess.spice
 
@@ -24,6 +24,13 @@ build/%.spice: xschem/%.sch
 # Run every bench once at the typical corner
 typical: all
 	@for bench in $(BENCHES); do echo "== $$bench at tt"; signoff sim signoff/ilotra.toml $$bench --corner tt || exit 1; done
+
+# Run the short benches once at the crossings of process, supply and temperature
+CROSSINGS := ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,slow_devices_fast_passives,fast_devices_slow_passives
+crossings: all
+	@mkdir -p build
+	signoff sim crossings/crossings.toml ac idle startup loops --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 # Write the operating-point guesses from a start-up transient at each corner
 spice/op_guess.spice: $(NETLISTS) scripts/make_op_guess.py benches/fixture.spice spice/ilotra_lpf.spice spice/wire_loads.spice
