@@ -1,14 +1,16 @@
 # Ilotra build
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := lpf_core vi_input ptat_bias bias_sources out_mirror
 NETLISTS := $(CELLS:%=build/%.spice)
 
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
-.PHONY: all netlists typical test signoff unit clean
+.PHONY: all netlists layout rules picture typical test signoff unit clean
 
-all: netlists spice/op_guess.spice
+all: netlists layout spice/op_guess.spice
 
 netlists: $(NETLISTS)
 
@@ -20,6 +22,25 @@ build/%.spice: xschem/%.sch
 	@echo "netlisting $*"
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/$*.xschem.log; rm -f $@; exit 1; }
+
+layout: build/lpf_core.gds
+
+# Draw the core
+# Magic waits at its prompt after an error in the script, so give it no input.
+build/lpf_core.gds: layout/lpf_core.tcl
+	@mkdir -p build
+	@echo "drawing lpf_core"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/lpf_core.magic.log 2>&1
+	@test -s $@ || { echo "no layout in $@"; tail -20 build/lpf_core.magic.log; exit 1; }
+
+# Measure the latch-up and wide-metal spacing rules on the core
+rules: build/lpf_core.gds
+	$(PYTHON_EXE) scripts/check_rules.py $<
+
+# Draw the picture of the core in doc/
+picture: build/lpf_core.gds
+	klayout -zz -rd GDS=$< -rd PNG=doc/lpf_core.png -r scripts/layout_png.py
 
 # Run every bench once at the typical corner
 typical: all
@@ -34,6 +55,7 @@ unit:
 
 signoff: all
 	signoff run signoff/ilotra.toml
+	signoff run signoff/lpf_core.toml
 
 test: all unit signoff
 	@echo "pending rows:"

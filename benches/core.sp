@@ -1,0 +1,31 @@
+Ilotra core alone: ac response from Iin to the Q6 collector current
+
+* Bias sources of the core at Io = 1 uA
+.param io=1u
+Vlift vlift 0 0.3
+Vccol ccol 0 1.15
+Vc6 c6 0 1.05
+Ib vdd_core b {io}
+Ih vdd_core h {io}
+Ib5 vdd_core b5 {io}
+Ix1 vdd_core x1 {0.5*io}
+Ix2 x2 0 {2*io}
+Iin a 0 dc {io} ac 1
+Vsupply vdd_core 0 {vdd}
+
+* The follower loop closes through afb
+Vfollower a afb 0
+xdut 0 vlift a afb b x1 h b5 x2 ccol c6 lpf_core
+
+.save i(vc6)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 100 1k 1Meg
+let hout = -i(vc6)
+wrdata ac.txt hout
+.endc
+.end

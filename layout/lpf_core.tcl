@@ -1,0 +1,228 @@
+# lpf_core layout
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {type x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+proc pin {name type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    label $name c $type
+    port make
+}
+
+# Capacitor cells from the kit's generator
+proc capacitor {name w l} {
+    load $name
+    box 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l wmax 70 lmax 70]]
+}
+# The dummy ring is 10 um wide, because full-size dummies would take the MIM area past MIM.gR.
+capacitor cap_unit 64.5 64.5
+capacitor cap_side 10 64.5
+capacitor cap_end 64.5 10
+capacitor cap_corner 10 10
+capacitor cap_c3 30 30
+
+load lpf_core
+
+# Floorplan
+# Transistor cells abut on their pSD rings; the arrays keep 1 um of space and a 1.4 um tie outside them.
+set px 6.7
+set py 7.11
+set xa 5.75
+set ya 5.73
+set xb 143.15
+set xc 48.35
+set yc [expr {$ya + 201.83}]
+set pitch 66.5
+set dummy 39.25
+
+# Devices: collector, base and emitter nets
+array set pins {
+    Q1 {b afb vlift}   Q2 {ccol b a}      Q3 {ccol b x1}
+    Q4 {c4 x1 x2}      Q5 {b5 b5 x2}      Q6 {c6 b5 vlift}
+    Q7 {x1 c4 vlift}   Q8 {ccol h c4}     Q9 {m9 m9 vlift}   Q10 {h h m9}
+}
+
+# Rails above the transistors, lowest first
+set rails {c4 m9 h ccol a afb b b5 c6 x1 x2 vlift}
+set index 0
+foreach net $rails {
+    set rail($net) [expr {$yc - 86 + 2 * $index}]
+    rect m4 1 [expr {$rail($net) - 0.4}] 240 [expr {$rail($net) + 0.4}]
+    incr index
+}
+foreach net {a afb b b5 c6 x1 x2 vlift h ccol} {
+    pin $net m4 236 [expr {$rail($net) - 0.4}] 240 [expr {$rail($net) + 0.4}]
+}
+
+# One transistor column: straps up to the rails
+proc column {device x y0 rows} {
+    global pins rail py
+    lassign $pins($device) collector base emitter
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $py}]
+        place npn13G2 $x $y
+        rect m1 [expr {$x + 0.5}] [expr {$y + 1.01}] [expr {$x + 1.85}] [expr {$y + 1.25}]
+        rect via1 [expr {$x + 1.35}] [expr {$y + 0.88}] [expr {$x + 1.85}] [expr {$y + 1.38}]
+        rect m1 [expr {$x - 1.85}] [expr {$y - 1.26}] [expr {$x - 0.5}] [expr {$y - 1.02}]
+        rect via1 [expr {$x - 1.85}] [expr {$y - 1.39}] [expr {$x - 1.35}] [expr {$y - 0.89}]
+        rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect m2 [expr {$x + 1.35}] [expr {$y0 + 0.88}] [expr {$x + 1.85}] [expr {$rail($collector) + 0.25}]
+    rect m2 [expr {$x - 1.85}] [expr {$y0 - 1.39}] [expr {$x - 1.35}] [expr {$rail($base) + 0.25}]
+    rect m3 [expr {$x - 0.25}] [expr {$y0 - 0.25}] [expr {$x + 0.25}] [expr {$rail($emitter) + 0.25}]
+    foreach {net left right} [list $collector 1.35 1.85 $base -1.85 -1.35] {
+        set y $rail($net)
+        rect via2 [expr {$x + $left}] [expr {$y - 0.25}] [expr {$x + $right}] [expr {$y + 0.25}]
+        rect via3 [expr {$x + $left}] [expr {$y - 0.25}] [expr {$x + $right}] [expr {$y + 0.25}]
+    }
+    rect via3 [expr {$x - 0.25}] [expr {$rail($emitter) - 0.25}] [expr {$x + 0.25}] [expr {$rail($emitter) + 0.25}]
+}
+
+# Dummy column shorted to the substrate ring by one Metal1 bar
+proc dummy_column {x y0 rows ring_x} {
+    global py
+    for {set row 0} {$row < $rows} {incr row} {
+        place npn13G2 $x [expr {$y0 + $row * $py}]
+    }
+    set top [expr {$y0 + ($rows - 1) * $py}]
+    rect m1 [expr {min($x - 0.975, $ring_x)}] [expr {$y0 - 1.26}] [expr {max($x + 0.975, $ring_x)}] [expr {$top + 1.25}]
+}
+
+# Q7 to Q10: mirrored columns put every centroid on the middle line
+set order {Q7 Q8 Q9 Q10 Q7 Q8 Q9 Q10 Q7 Q7 Q10 Q9 Q8 Q7 Q10 Q9 Q8 Q7}
+dummy_column $xa $ya 16 0.7
+set k 1
+foreach device $order {
+    column $device [expr {$xa + $k * $px}] $ya 16
+    incr k
+}
+dummy_column [expr {$xa + 19 * $px}] $ya 16 138.1
+
+# Q1 to Q6 beside them, in the top two rows
+set order {Q1 Q2 Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 Q2 Q1}
+set yq [expr {$ya + 14 * $py}]
+dummy_column $xb $yq 2 138.1
+set k 1
+foreach device $order {
+    column $device [expr {$xb + $k * $px}] $yq 2
+    incr k
+}
+dummy_column [expr {$xb + 13 * $px}] $yq 2 235.3
+
+# Substrate ring around both arrays and between them
+set ring_top [expr {$ya + 15 * $py + 4.78}]
+foreach {x1 y1 x2 y2} [list 0 0 1.4 [expr {$ring_top + 1.4}] \
+        234.6 0 236 [expr {$ring_top + 1.4}] \
+        137.4 0 138.8 [expr {$ring_top + 1.4}] \
+        0 0 236 1.4 \
+        0 $ring_top 236 [expr {$ring_top + 1.4}]] {
+    rect psd $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list 0.4 0.4 1.0 [expr {$ring_top + 1.0}] \
+        235 0.4 235.6 [expr {$ring_top + 1.0}] \
+        137.8 0.4 138.4 [expr {$ring_top + 1.0}] \
+        0.4 0.4 235.6 1.0 \
+        0.4 [expr {$ring_top + 0.4}] 235.6 [expr {$ring_top + 1.0}]] {
+    rect psc $x1 $y1 $x2 $y2
+}
+pin vssa m1 0.4 10 1.0 12
+
+# C1 and C2: interleaved units, each row mirrored about the middle
+for {set i 0} {$i < 8} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        set x [expr {$xc + $i * $pitch}]
+        set y [expr {$yc + $j * $pitch}]
+        place cap_unit $x $y
+        if {(($i + 1) / 2 + $j) % 2 == 0} {
+            rect via6 [expr {$x - 12}] [expr {$y - 28}] [expr {$x - 10}] [expr {$y + 28}]
+        } else {
+            rect via6 [expr {$x + 10}] [expr {$y - 28}] [expr {$x + 12}] [expr {$y + 28}]
+        }
+    }
+}
+
+# Dummy ring, top plates tied to the bottom plate sheet
+# Each tie leaves its MIM by TopMetal1 and lands 0.8 um outside it (MIM.e asks for 0.6).
+proc tie {x y dx dy} {
+    set px [expr {$x + 7.3 * $dx}]
+    set py [expr {$y + 7.3 * $dy}]
+    rect m6 [expr {min($x + 4 * $dx, $px) - 1.5}] [expr {min($y + 4 * $dy, $py) - 1.5}] \
+        [expr {max($x + 4 * $dx, $px) + 1.5}] [expr {max($y + 4 * $dy, $py) + 1.5}]
+    rect via5 [expr {$px - 1}] [expr {$py - 1}] [expr {$px + 1}] [expr {$py + 1}]
+}
+set left [expr {$xc - $dummy}]
+set right [expr {$xc + 7 * $pitch + $dummy}]
+set bottom [expr {$yc - $dummy}]
+set top [expr {$yc + 3 * $pitch + $dummy}]
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xc + $i * $pitch}]
+    place cap_end $x $bottom
+    tie $x $bottom 0 -1
+    place cap_end $x $top
+    tie $x $top 0 1
+}
+for {set j 0} {$j < 4} {incr j} {
+    set y [expr {$yc + $j * $pitch}]
+    place cap_side $left $y
+    tie $left $y -1 0
+    place cap_side $right $y
+    tie $right $y 1 0
+}
+foreach x [list $left $right] dx {-1 1} {
+    foreach y [list $bottom $top] {
+        place cap_corner $x $y
+        tie $x $y $dx 0
+    }
+}
+rect m5 [expr {$left - 9.1}] [expr {$bottom - 9.1}] [expr {$right + 9.1}] [expr {$top + 9.1}]
+
+# Top plate strips down to the x2 bus on TopMetal1 and the x1 bus on TopMetal2
+# The strips are at the 2 um minimum, as each one crosses units of the other net.
+set strip_top [expr {$yc + 3 * $pitch + 30}]
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xc + $i * $pitch}]
+    rect m7 [expr {$x - 12}] [expr {$yc - 60}] [expr {$x - 10}] $strip_top
+    rect m7 [expr {$x + 10}] [expr {$yc - 54}] [expr {$x + 12}] $strip_top
+    rect via6 [expr {$x + 10}] [expr {$yc - 53.5}] [expr {$x + 12}] [expr {$yc - 50.75}]
+}
+rect m6 28 [expr {$yc - 54}] [expr {$xc + 7 * $pitch + 12}] [expr {$yc - 50}]
+rect m7 38 [expr {$yc - 60}] [expr {$xc + 7 * $pitch - 10}] [expr {$yc - 56.5}]
+
+# Drops to the rails: x2, x1 and vlift
+rect m5 28.5 [expr {$rail(x2) - 0.4}] 31.5 [expr {$yc - 50.5}]
+rect via5 28.75 [expr {$yc - 53.5}] 31.25 [expr {$yc - 50.75}]
+rect via4 29.75 [expr {$rail(x2) - 0.25}] 30.25 [expr {$rail(x2) + 0.25}]
+rect m6 38 [expr {$yc - 60}] 41.5 [expr {$yc - 56.5}]
+rect via6 38.5 [expr {$yc - 59.5}] 41 [expr {$yc - 57}]
+rect m5 38 [expr {$rail(x1) - 0.4}] 41.5 [expr {$yc - 56.5}]
+rect via5 38.5 [expr {$yc - 59.5}] 41 [expr {$yc - 57}]
+rect via4 39.5 [expr {$rail(x1) - 0.25}] 40 [expr {$rail(x1) + 0.25}]
+rect m5 18 [expr {$rail(vlift) - 0.4}] 22 [expr {$bottom - 9}]
+rect via4 19.75 [expr {$rail(vlift) - 0.25}] 20.25 [expr {$rail(vlift) + 0.25}]
+
+# C3 below Q1 to Q6: bottom plate up to vlift, top plate out to b
+set x3 180
+set y3 [expr {$ya + 50}]
+place cap_c3 $x3 $y3
+rect m5 170 [expr {$y3 + 15}] 174 [expr {$rail(vlift) + 0.4}]
+rect via4 171.75 [expr {$rail(vlift) - 0.25}] 172.25 [expr {$rail(vlift) + 0.25}]
+rect m6 [expr {$x3 + 14}] [expr {$y3 - 1.5}] [expr {$x3 + 19.2}] [expr {$y3 + 1.5}]
+rect via5 [expr {$x3 + 16.7}] [expr {$y3 - 1}] [expr {$x3 + 18.7}] [expr {$y3 + 1}]
+rect m5 [expr {$x3 + 16.6}] [expr {$y3 - 1.1}] [expr {$x3 + 19.2}] [expr {$rail(b) + 0.4}]
+rect via4 [expr {$x3 + 17.65}] [expr {$rail(b) - 0.25}] [expr {$x3 + 18.15}] [expr {$rail(b) + 0.25}]
+
+gds write build/lpf_core.gds
+quit -noprompt
