@@ -44,9 +44,15 @@ set xa 5.75
 set ya 5.73
 set xb 143.15
 set xc 48.35
-set yc [expr {$ya + 201.83}]
+set yc [expr {$ya + 201.83 + 3 * 3.4}]
 set pitch 66.5
 set dummy 39.25
+
+# Transistor rows, with a substrate tie row after every fourth so that ties lie within 20 um
+proc row_y {row} {
+    global ya py
+    return [expr {$ya + $row * $py + ($row / 4) * 3.4}]
+}
 
 # Devices: collector, base and emitter nets
 array set pins {
@@ -68,11 +74,12 @@ foreach net {a afb b b5 c6 x1 x2 vlift h ccol} {
 }
 
 # One transistor column: straps up to the rails
-proc column {device x y0 rows} {
-    global pins rail py
+proc column {device x first last} {
+    global pins rail
     lassign $pins($device) collector base emitter
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$y0 + $row * $py}]
+    set y0 [row_y $first]
+    for {set row $first} {$row <= $last} {incr row} {
+        set y [row_y $row]
         place npn13G2 $x $y
         rect m1 [expr {$x + 0.5}] [expr {$y + 1.01}] [expr {$x + 1.85}] [expr {$y + 1.25}]
         rect via1 [expr {$x + 1.35}] [expr {$y + 0.88}] [expr {$x + 1.85}] [expr {$y + 1.38}]
@@ -92,51 +99,49 @@ proc column {device x y0 rows} {
 }
 
 # Dummy column shorted to the substrate ring by one Metal1 bar
-proc dummy_column {x y0 rows ring_x} {
-    global py
-    for {set row 0} {$row < $rows} {incr row} {
-        place npn13G2 $x [expr {$y0 + $row * $py}]
+proc dummy_column {x first last ring_x} {
+    for {set row $first} {$row <= $last} {incr row} {
+        place npn13G2 $x [row_y $row]
     }
-    set top [expr {$y0 + ($rows - 1) * $py}]
-    rect m1 [expr {min($x - 0.975, $ring_x)}] [expr {$y0 - 1.26}] [expr {max($x + 0.975, $ring_x)}] [expr {$top + 1.25}]
+    rect m1 [expr {min($x - 0.975, $ring_x)}] [expr {[row_y $first] - 1.26}] \
+        [expr {max($x + 0.975, $ring_x)}] [expr {[row_y $last] + 1.25}]
 }
 
 # Q7 to Q10: mirrored columns put every centroid on the middle line
 set order {Q7 Q8 Q9 Q10 Q7 Q8 Q9 Q10 Q7 Q7 Q10 Q9 Q8 Q7 Q10 Q9 Q8 Q7}
-dummy_column $xa $ya 16 0.7
+dummy_column $xa 0 15 0.7
 set k 1
 foreach device $order {
-    column $device [expr {$xa + $k * $px}] $ya 16
+    column $device [expr {$xa + $k * $px}] 0 15
     incr k
 }
-dummy_column [expr {$xa + 19 * $px}] $ya 16 138.1
+dummy_column [expr {$xa + 19 * $px}] 0 15 138.1
 
 # Q1 to Q6 beside them, in the top two rows
 set order {Q1 Q2 Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 Q2 Q1}
-set yq [expr {$ya + 14 * $py}]
-dummy_column $xb $yq 2 138.1
+dummy_column $xb 14 15 138.1
 set k 1
 foreach device $order {
-    column $device [expr {$xb + $k * $px}] $yq 2
+    column $device [expr {$xb + $k * $px}] 14 15
     incr k
 }
-dummy_column [expr {$xb + 13 * $px}] $yq 2 235.3
+dummy_column [expr {$xb + 13 * $px}] 14 15 235.3
 
-# Substrate ring around both arrays and between them
-set ring_top [expr {$ya + 15 * $py + 4.78}]
-foreach {x1 y1 x2 y2} [list 0 0 1.4 [expr {$ring_top + 1.4}] \
-        234.6 0 236 [expr {$ring_top + 1.4}] \
-        137.4 0 138.8 [expr {$ring_top + 1.4}] \
-        0 0 236 1.4 \
-        0 $ring_top 236 [expr {$ring_top + 1.4}]] {
+# Substrate ring around both arrays and between them, and the tie rows
+proc substrate_tie {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
 }
-foreach {x1 y1 x2 y2} [list 0.4 0.4 1.0 [expr {$ring_top + 1.0}] \
-        235 0.4 235.6 [expr {$ring_top + 1.0}] \
-        137.8 0.4 138.4 [expr {$ring_top + 1.0}] \
-        0.4 0.4 235.6 1.0 \
-        0.4 [expr {$ring_top + 0.4}] 235.6 [expr {$ring_top + 1.0}]] {
-    rect psc $x1 $y1 $x2 $y2
+set ring_top [expr {[row_y 15] + 4.78}]
+foreach x {0 137.4 234.6} {
+    substrate_tie $x 0 [expr {$x + 1.4}] [expr {$ring_top + 1.4}]
+}
+foreach y [list 0 $ring_top] {
+    substrate_tie 0 $y 236 [expr {$y + 1.4}]
+}
+foreach row {4 8 12} {
+    set y [expr {[row_y $row] - 3.33 - 2.4}]
+    substrate_tie 0 $y 138.8 [expr {$y + 1.4}]
 }
 pin vssa m1 0.4 10 1.0 12
 
