@@ -8,9 +8,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists layout rules picture typical crossings test signoff unit clean
 
-all: netlists layout spice/op_guess.spice
+all: netlists layout build/lpf_core.extracted.spice spice/op_guess.spice
 
 netlists: $(NETLISTS)
 
@@ -33,6 +34,17 @@ build/lpf_core.gds: layout/lpf_core.tcl
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/lpf_core.magic.log 2>&1
 	@test -s $@ || { echo "no layout in $@"; tail -20 build/lpf_core.magic.log; exit 1; }
+
+# Extract the drawn core for the whole filter
+# The dummy npn13G2 around the arrays have every terminal on vssa, so their inner nodes carry no DC
+# conductance and ngspice's operating point fails in most mismatch samples. They carry no current,
+# so the project's own extraction is Magic's without them; LVS drops them as shorted too.
+build/lpf_core.extracted.spice: build/lpf_core.gds build/lpf_core.spice signoff/lpf_core.toml
+	@echo "extracting lpf_core"
+	@signoff extract signoff/lpf_core.toml lpf_core > build/lpf_core.extract.log 2>&1 || { cat build/lpf_core.extract.log; exit 1; }
+	@{ echo "* lpf_core extracted by Magic through signoff extract, shorted dummy npn13G2 removed by make"; \
+	  awk 'tolower($$6) == "npn13g2" && $$2 == $$3 && $$3 == $$4 && $$4 == $$5 { next } { print }' build/extracted/lpf_core.spice; } > $@
+	@test $$(grep -ci '^x.* npn13g2 ' $@) -eq $$(grep -ci '^x.* npn13g2 ' build/lpf_core.spice) || { echo "npn13G2 count of $@ differs from the schematic"; exit 1; }
 
 # Measure the latch-up and wide-metal spacing rules on the core
 rules: build/lpf_core.gds
