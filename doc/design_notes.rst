@@ -113,3 +113,48 @@ ripple and sine benches).
 
 The guesses now cover every node, the input stage's too, at the mean of the two common-mode
 ends: with those nodes left out, tt itself failed its operating point.
+
+Dummy capacitor ring over the MIM area limit
+--------------------------------------------
+A ring of full-size 64.5 um dummies around the 32 capacitor units would bring the core to about
+250,000 um2 of MIM, against the 174,800 um2 per chip of the kit's recommended rule MIM.gR, which the
+sign-off DRC runs. The ring is now made of 10 um dummy strips at the same 2 um gap, which keeps the
+surroundings of the edge units alike and leaves 149,908 um2 of MIM in the core.
+
+TopMetal1 notch at the dummy ties
+---------------------------------
+The first dummy ties joined a 2 um TopMetal1 neck to a 3 um pad 1 um outside the MIM, and DRC found
+58 TM1.b violations (a 1.64 um space or notch) between the pad and the plate. A single 3 um wide
+TopMetal1 tongue from the plate to the via removed the notch, and the top-plate exit of C3 got the
+same shape.
+
+Cells placed by their corner
+----------------------------
+Magic's `getcell` without options put each cell's lower-left corner at the box, which shifted every
+capacitor unit by half its size, gave a Slt.c.M5 error and lost a dummy. `getcell NAME child 0 0`
+places each cell by its origin.
+
+Substrate contact row without its implant
+-----------------------------------------
+A contact strip painted without pSD around it gave Cnt.c and Cnt.g2 errors for the Activ and pSD
+enclosure of each contact. A 1.4 um pSD strip with the 0.6 um contact row inside fixed it. The strip
+must stay clear of the npn13G2 cell's own ring, because where the two merged LU.d1 flagged the
+whole ring as uncontacted.
+
+Spacing check blind to wide lines of its own layer
+--------------------------------------------------
+With shielding on, KLayout's separation check between a metal layer and the wide part of the same
+layer reported nothing, so scripts/check_rules.py missed the Metal2 strap 0.425 um beside each
+1.85 um emitter plate. The script turns shielding off, and a test with a 0.5 um line beside a narrow
+one covers the case.
+
+Shorted dummy transistors stall the operating point
+---------------------------------------------------
+With the extracted core in the whole filter, ngspice's plain operating point failed at tt, gmin
+stepping took 38 s, and most mismatch samples fell back to a transient operating point with a
+singular matrix at the input resistor or inside a dummy npn13G2. The 36 dummy transistors around
+the arrays have every terminal on vssa, so their inner nodes are held only by junctions at zero
+bias. Without them the same decks converge in 2 s in every sample, with self-heating on or off.
+The whole filter therefore simulates the project's own extraction, which is Magic's netlist less
+the shorted dummies (build/lpf_core.extracted.spice, written by make). They carry no current, and
+LVS drops them too.
