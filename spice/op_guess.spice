@@ -8,9 +8,9 @@
 .nodeset v(a)=0.9344
 .nodeset v(afb)=0.9344
 .nodeset v(b)=1.6070
-.nodeset v(b5)=0.9350
-.nodeset v(c6)=1.0293
-.nodeset v(ccol)=1.1084
+.nodeset v(b5)=0.9347
+.nodeset v(c6)=1.0300
+.nodeset v(ccol)=1.1082
 .nodeset v(h)=1.4737
 .nodeset v(pref)=1.1507
 .nodeset v(vbn)=0.7842
@@ -19,16 +19,16 @@
 .nodeset v(vcasn)=2.0175
 .nodeset v(vlift)=0.2623
 .nodeset v(vlift_sense)=0.2623
-.nodeset v(x1)=0.9351
-.nodeset v(x2)=0.2628
+.nodeset v(x1)=0.9342
+.nodeset v(x2)=0.2624
 .nodeset v(xbias.amp_mirror)=0.7692
-.nodeset v(xbias.amp_out)=0.7686
+.nodeset v(xbias.amp_out)=0.7689
 .nodeset v(xbias.b5_mid)=1.9509
 .nodeset v(xbias.b5_source)=2.0679
 .nodeset v(xbias.b_mid)=1.9511
 .nodeset v(xbias.b_source)=2.0679
 .nodeset v(xbias.casc_level)=1.1052
-.nodeset v(xbias.comp)=0.7686
+.nodeset v(xbias.comp)=0.7689
 .nodeset v(xbias.feed_degen)=0.0917
 .nodeset v(xbias.feed_gate)=1.4878
 .nodeset v(xbias.h_mid)=1.9510
@@ -53,8 +53,8 @@
 .nodeset v(xbias.x1_main)=2.0369
 .nodeset v(xbias.x1_mid)=1.9506
 .nodeset v(xbias.x1_source)=2.0676
-.nodeset v(xbias.x2_degen)=0.0912
-.nodeset v(xcore.c4)=0.8678
+.nodeset v(xbias.x2_degen)=0.0917
+.nodeset v(xcore.c4)=0.8684
 .nodeset v(xcore.m9)=0.8680
 .nodeset v(xinput.dn)=0.7582
 .nodeset v(xinput.m7)=0.0912
@@ -67,15 +67,15 @@
 .nodeset v(xinput.tn2)=1.9510
 .nodeset v(xinput.tp1)=2.0679
 .nodeset v(xinput.tp2)=1.9510
-.nodeset v(xout.d)=1.3492
-.nodeset v(xout.m1)=1.9049
-.nodeset v(xout.m2)=1.9049
-.nodeset v(xout.m3)=1.9046
-.nodeset v(xout.m4)=1.9046
-.nodeset v(xout.s1)=2.1574
-.nodeset v(xout.s2)=2.1574
-.nodeset v(xout.s3)=2.1574
-.nodeset v(xout.s4)=2.1574
+.nodeset v(xout.d)=1.3517
+.nodeset v(xout.m1)=1.9044
+.nodeset v(xout.m2)=1.9044
+.nodeset v(xout.m3)=1.9041
+.nodeset v(xout.m4)=1.9041
+.nodeset v(xout.s1)=2.1586
+.nodeset v(xout.s2)=2.1586
+.nodeset v(xout.s3)=2.1586
+.nodeset v(xout.s4)=2.1586
 .nodeset v(xptat.a_middle)=1.9510
 .nodeset v(xptat.a_source)=2.0679
 .nodeset v(xptat.b_middle)=1.9509
@@ -95,12 +95,12 @@
 .nodeset v(xptat.string_bit1)=0.0104
 .nodeset v(xptat.string_msb)=0.0105
 .elseif (op_guess == 1 && vdd > 2.6)
-.nodeset v(a)=0.8905
-.nodeset v(afb)=0.8905
+.nodeset v(a)=0.8906
+.nodeset v(afb)=0.8906
 .nodeset v(b)=1.4303
-.nodeset v(b5)=0.8910
-.nodeset v(c6)=1.0612
-.nodeset v(ccol)=1.1655
+.nodeset v(b5)=0.8906
+.nodeset v(c6)=1.0621
+.nodeset v(ccol)=1.1653
 .nodeset v(h)=1.2532
 .nodeset v(pref)=1.7126
 .nodeset v(vbn)=0.6806
@@ -109,16 +109,16 @@
 .nodeset v(vcasn)=1.9266
 .nodeset v(vlift)=0.3512
 .nodeset v(vlift_sense)=0.3512
-.nodeset v(x1)=0.8911
-.nodeset v(x2)=0.3516
+.nodeset v(x1)=0.8898
+.nodeset v(x2)=0.3512
 .nodeset v(xbias.amp_mirror)=0.6600
-.nodeset v(xbias.amp_out)=0.6245
+.nodeset v(xbias.amp_out)=0.6250
 .nodeset v(xbias.b5_mid)=2.3390
 .nodeset v(xbias.b5_source)=2.5058
 .nodeset v(xbias.b_mid)=2.3391
 .nodeset v(xbias.b_source)=2.5058
 .nodeset v(xbias.casc_level)=1.1559
-.nodeset v(xbias.comp)=0.6245
+.nodeset v(xbias.comp)=0.6250
 .nodeset v(xbias.feed_degen)=0.1233
 .nodeset v(xbias.feed_gate)=2.1623
 .nodeset v(xbias.h_mid)=2.3390
@@ -132,7 +132,7 @@
 .nodeset v(xbias.tail_mid)=2.3390
 .nodeset v(xbias.tail_source)=2.5058
 .nodeset v(xbias.vbn_degen)=0.1222
-.nodeset v(xbias.vbn_mid)=2.3389
+.nodeset v(xbias.vbn_mid)=2.3390
 .nodeset v(xbias.vbn_source)=2.5058
 .nodeset v(xbias.vbnx)=0.6817
 .nodeset v(xbias.vcg)=0.9425
@@ -143,8 +143,8 @@
 .nodeset v(xbias.x1_main)=2.4625
 .nodeset v(xbias.x1_mid)=2.3386
 .nodeset v(xbias.x1_source)=2.5055
-.nodeset v(xbias.x2_degen)=0.1222
-.nodeset v(xcore.c4)=0.8020
+.nodeset v(xbias.x2_degen)=0.1229
+.nodeset v(xcore.c4)=0.8029
 .nodeset v(xcore.m9)=0.8022
 .nodeset v(xinput.dn)=0.6453
 .nodeset v(xinput.m7)=0.1222
@@ -157,15 +157,15 @@
 .nodeset v(xinput.tn2)=2.3391
 .nodeset v(xinput.tp1)=2.5058
 .nodeset v(xinput.tp2)=2.3391
-.nodeset v(xout.d)=1.9783
-.nodeset v(xout.m1)=2.2784
-.nodeset v(xout.m2)=2.2784
-.nodeset v(xout.m3)=2.2773
-.nodeset v(xout.m4)=2.2773
-.nodeset v(xout.s1)=2.6265
-.nodeset v(xout.s2)=2.6265
-.nodeset v(xout.s3)=2.6265
-.nodeset v(xout.s4)=2.6265
+.nodeset v(xout.d)=1.9817
+.nodeset v(xout.m1)=2.2777
+.nodeset v(xout.m2)=2.2777
+.nodeset v(xout.m3)=2.2766
+.nodeset v(xout.m4)=2.2766
+.nodeset v(xout.s1)=2.6281
+.nodeset v(xout.s2)=2.6281
+.nodeset v(xout.s3)=2.6281
+.nodeset v(xout.s4)=2.6281
 .nodeset v(xptat.a_middle)=2.3390
 .nodeset v(xptat.a_source)=2.5058
 .nodeset v(xptat.b_middle)=2.3392
@@ -188,9 +188,9 @@
 .nodeset v(a)=0.9184
 .nodeset v(afb)=0.9184
 .nodeset v(b)=1.5473
-.nodeset v(b5)=0.9189
-.nodeset v(c6)=1.0529
-.nodeset v(ccol)=1.1389
+.nodeset v(b5)=0.9185
+.nodeset v(c6)=1.0536
+.nodeset v(ccol)=1.1388
 .nodeset v(h)=1.4003
 .nodeset v(pref)=1.4383
 .nodeset v(vbn)=0.7371
@@ -199,16 +199,16 @@
 .nodeset v(vcasn)=1.9860
 .nodeset v(vlift)=0.2898
 .nodeset v(vlift_sense)=0.2898
-.nodeset v(x1)=0.9190
-.nodeset v(x2)=0.2902
+.nodeset v(x1)=0.9179
+.nodeset v(x2)=0.2899
 .nodeset v(xbias.amp_mirror)=0.7207
-.nodeset v(xbias.amp_out)=0.7022
+.nodeset v(xbias.amp_out)=0.7026
 .nodeset v(xbias.b5_mid)=2.1655
 .nodeset v(xbias.b5_source)=2.2986
 .nodeset v(xbias.b_mid)=2.1656
 .nodeset v(xbias.b_source)=2.2986
 .nodeset v(xbias.casc_level)=1.1323
-.nodeset v(xbias.comp)=0.7022
+.nodeset v(xbias.comp)=0.7026
 .nodeset v(xbias.feed_degen)=0.1016
 .nodeset v(xbias.feed_gate)=1.8094
 .nodeset v(xbias.h_mid)=2.1656
@@ -233,8 +233,8 @@
 .nodeset v(xbias.x1_main)=2.2637
 .nodeset v(xbias.x1_mid)=2.1651
 .nodeset v(xbias.x1_source)=2.2983
-.nodeset v(xbias.x2_degen)=0.1008
-.nodeset v(xcore.c4)=0.8449
+.nodeset v(xbias.x2_degen)=0.1014
+.nodeset v(xcore.c4)=0.8456
 .nodeset v(xcore.m9)=0.8451
 .nodeset v(xinput.dn)=0.7084
 .nodeset v(xinput.m7)=0.1008
@@ -247,15 +247,15 @@
 .nodeset v(xinput.tn2)=2.1656
 .nodeset v(xinput.tp1)=2.2986
 .nodeset v(xinput.tp2)=2.1656
-.nodeset v(xout.d)=1.6577
-.nodeset v(xout.m1)=2.1141
-.nodeset v(xout.m2)=2.1141
-.nodeset v(xout.m3)=2.1135
-.nodeset v(xout.m4)=2.1135
-.nodeset v(xout.s1)=2.3979
-.nodeset v(xout.s2)=2.3979
-.nodeset v(xout.s3)=2.3979
-.nodeset v(xout.s4)=2.3979
+.nodeset v(xout.d)=1.6604
+.nodeset v(xout.m1)=2.1135
+.nodeset v(xout.m2)=2.1135
+.nodeset v(xout.m3)=2.1129
+.nodeset v(xout.m4)=2.1129
+.nodeset v(xout.s1)=2.3992
+.nodeset v(xout.s2)=2.3992
+.nodeset v(xout.s3)=2.3992
+.nodeset v(xout.s4)=2.3992
 .nodeset v(xptat.a_middle)=2.1655
 .nodeset v(xptat.a_source)=2.2986
 .nodeset v(xptat.b_middle)=2.1656

@@ -171,10 +171,10 @@ C {lab_pin.sym} 1720 270 0 0 {name=l90 lab=vbnx}
 C {lab_pin.sym} 1760 300 0 0 {name=l91 lab=x2_degen}
 C {lab_pin.sym} 1760 270 0 0 {name=l92 lab=vssa}
 T {unit sink, long L for flicker} 1850 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1740 460 0 0 {name=RNX2[1:0] w=1u l=38u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1740 460 0 0 {name=RNX2[1:0] w=1u l=38.75u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1740 430 0 0 {name=l93 lab=x2_degen}
 C {lab_pin.sym} 1740 490 0 0 {name=l94 lab=vssa}
-T {unit degeneration 0.1 V} 1850 450 0 0 0.2 0.2 {}
+T {unit degeneration 0.1 V, 2% long: sinks 27 nA less, so b offsets the base currents that damp Q} 1850 450 0 0 0.2 0.2 {}
 T {vref and reference cascode gate} 2240 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 2300 -1060 0 0 {name=RPVREF w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2300 -1090 0 0 {name=l95 lab=vdda}
