@@ -10,6 +10,10 @@ import numpy as np
 
 HARMONICS = 10
 
+# Collector-emitter probes of every npn13G2 that the sine bench writes
+NPN_PROBES = ("vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_q5", "vce_q6", "vce_q7", "vce_q8", "vce_q9", "vce_q10",
+              "vce_ptat_q1", "vce_ptat_q2", "vce_bias_qcas", "vce_bias_qcr", "vce_bias_qcc")
+
 
 class MeasureError(Exception):
     pass
@@ -184,12 +188,16 @@ def settle_time(time, signal, level):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def bench_startup(folder, share=0.9, live_floor=0.01):
-    live = read_value(folder / "startup_live.txt", "live")
+def bench_startup(folder, share=0.9, live_floor=0.01, output_floor=0.1e-6):
+    live, live_output = read_values(folder / "startup_live.txt", ["live", "live_output"])
     if live < live_floor:
         raise MeasureError(f"operating point holds no live bias ({live:.4g} V across the PTAT resistor)")
+    if live_output < output_floor:
+        raise MeasureError(f"operating point holds no live output ({live_output:.4g} A at iout)")
     record = read_table(folder / "startup.txt")
-    return {"t90_us": 1e6 * settle_time(column(record, "time"), column(record, "bias"), share * live)}
+    time = column(record, "time")
+    return {"t90_us": 1e6 * settle_time(time, column(record, "bias"), share * live),
+            "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
 
 
 def bench_ac(folder):
@@ -198,10 +206,24 @@ def bench_ac(folder):
     return {"fo_khz": fo / 1e3, "q": q}
 
 
-def bench_sine(folder, modulation=0.44, frequency=10e3, periods=5):
+def vce_extremes(record, probes=NPN_PROBES):
+    """Smallest and largest value over every vce_ column; each listed probe must be there."""
+    missing = [name for name in probes if name not in record]
+    if missing:
+        raise MeasureError(f"no probe column {', '.join(missing)}")
+    names = set(probes) | {name for name in record if name.startswith("vce_")}
+    lowest = min(float(np.min(record[name])) for name in names)
+    highest = max(float(np.max(record[name])) for name in names)
+    return lowest, highest
+
+
+def bench_sine(folder, frequency=10e3, periods=5):
     level, slope = read_values(folder / "sine_transfer.txt", ["level", "slope"])
     if slope <= 0 or level <= 0:
         raise MeasureError(f"DC transfer slope {slope:.3g} A/V and level {level:.3g} A must be positive")
+    modulation = read_value(folder / "sine_modulation.txt", "modulation")
+    if modulation <= 0:
+        raise MeasureError(f"modulation {modulation:.3g} must be positive")
     record = read_table(folder / "sine.txt")
     peak = read_value(folder / "sine_vpeak.txt", "vpeak")
     measured_m = peak * slope / level
@@ -209,10 +231,7 @@ def bench_sine(folder, modulation=0.44, frequency=10e3, periods=5):
         raise MeasureError(f"the tone sets m = {measured_m:.3f}, not {modulation}")
     dc, amplitudes = tone_amplitudes(column(record, "time"), column(record, "iload"), frequency, periods)
     figures = {"gain_10k": amplitudes[0] / (peak * slope), "thd_db": thd_db(amplitudes)}
-    vce = [name for name in record if name.startswith("vce_")]
-    if not vce:
-        raise MeasureError("sine.txt holds no vce_ columns")
-    figures["vce_max_v"] = max(float(np.max(record[name])) for name in vce)
+    figures["vce_min_v"], figures["vce_max_v"] = vce_extremes(record)
     return figures
 
 

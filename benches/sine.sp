@@ -1,8 +1,10 @@
-Ilotra 10 kHz tone at m = 0.44
+Ilotra 10 kHz tone
 
 .include $ROOT/benches/fixture.spice
 
 .param vpeak=0
+.param modulation=0.44
+.csparam modulation={modulation}
 Vsupply supply 0 {vdd}
 Vvdig vdig 0 {vdig}
 Vid vid 0 dc 0 ac 1 sin(0 {vpeak} 10k)
@@ -24,12 +26,14 @@ let slope = real(i(vsense))
 echo "level slope" > sine_transfer.txt
 echo "$level $&slope" >> sine_transfer.txt
 
-* Set m = 0.44 at Iin from the transfer
-let vpeak = 0.44 * $level / slope
+* Set m at Iin from the transfer
+let vpeak = modulation * $level / slope
 alterparam vpeak = $&vpeak
 reset
 echo "vpeak" > sine_vpeak.txt
 echo "$&vpeak" >> sine_vpeak.txt
+echo "modulation" > sine_modulation.txt
+echo "$&modulation" >> sine_modulation.txt
 
 * Run 150 us of settling and five periods, then probe every npn13G2
 tran 100n 650u 0 100n
@@ -47,7 +51,9 @@ let vce_q10 = v(xdut.xlpf.h) - v(xdut.xlpf.xcore.m9)
 let vce_ptat_q1 = v(xdut.xlpf.xptat.base)
 let vce_ptat_q2 = v(xdut.xlpf.xptat.q2_collector) - v(xdut.xlpf.xptat.ptat_r)
 let vce_bias_qcas = v(xdut.xlpf.xbias.casc_level) - v(xdut.xlpf.xbias.stack_low)
+let vce_bias_qcr = v(xdut.xlpf.vcas) - v(xdut.xlpf.xbias.casc_level)
+let vce_bias_qcc = v(vdda) - v(xdut.xlpf.ccol)
 let lift = v(xdut.vlift)
-wrdata sine.txt iload lift vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_q7 vce_q8 vce_q9 vce_q10 vce_ptat_q1 vce_ptat_q2 vce_bias_qcas
+wrdata sine.txt iload lift vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_q7 vce_q8 vce_q9 vce_q10 vce_ptat_q1 vce_ptat_q2 vce_bias_qcas vce_bias_qcr vce_bias_qcc
 .endc
 .end

@@ -15,6 +15,10 @@ CELLS = ["ptat_bias", "bias_sources", "vi_input", "lpf_core", "out_mirror"]
 COMMON_MODES = [0.6, 0.85]
 KIT_SUBCIRCUIT_NODES = re.compile(r"^[^.]+\.[^.]+\.")
 
+# Leave the input resistor's nodes unguessed: its halves carry their rppd wells on their outer ends, and held
+# there while the inner nodes start at zero, they stopped the fast_hot operating point on a singular matrix.
+UNGUESSED = {"xinput.sp", "xinput.sn", "xinput.rm"}
+
 # Corner, supply, temperature, MOS, resistor, capacitor and HBT libraries, and the condition that selects it
 CORNERS = [
     ("slow_cold", 2.25, 0, "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "vdd < 2.4"),
@@ -73,7 +77,7 @@ def local_name(name):
         local = name[len("xdut."):]
     else:
         return None
-    if "#" in local or KIT_SUBCIRCUIT_NODES.match(local):
+    if "#" in local or KIT_SUBCIRCUIT_NODES.match(local) or local in UNGUESSED:
         return None
     return local
 

@@ -6,7 +6,7 @@
 cwire_vbp vbp vssa 40f
 cwire_vbpc vbpc vssa 40f
 cwire_vbn vbn vssa 30f
-cwire_vcasn vcasn vssa 30f
+cwire_vcas vcas vssa 30f
 
 * Lift reference, spread over the core, about 600 um
 cwire_vlift vlift vssa 60f

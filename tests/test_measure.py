@@ -199,12 +199,17 @@ def test_loops_fails_without_the_lift_run(tmp_path):
         measure.bench_loops(tmp_path)
 
 
-def write_sine(folder, vpeak, second=0.005, gain=1.02):
+def write_sine(folder, vpeak, second=0.005, gain=1.02, modulation=0.44, probes=None):
     (folder / "sine_transfer.txt").write_text("level slope\n1e-6 2e-6\n")
     time, signal = tone_record(gain * 2e-6 * vpeak, second)
-    write_table(folder / "sine.txt", {"time": time, "iload": signal,
-                                      "vce_q1": 1.0 + 0 * time, "vce_q2": 1.3 + 0.01 * np.sin(time * 1e5)})
+    if probes is None:
+        probes = {name: 0.8 + 0 * time for name in measure.NPN_PROBES}
+        probes["vce_q1"] = 1.0 + 0 * time
+        probes["vce_q2"] = 1.3 + 0.01 * np.sin(time * 1e5)
+        probes["vce_q8"] = 0.45 - 0.02 * np.sin(time * 1e5)
+    write_table(folder / "sine.txt", {"time": time, "iload": signal, **probes})
     (folder / "sine_vpeak.txt").write_text(f"vpeak\n{vpeak}\n")
+    (folder / "sine_modulation.txt").write_text(f"modulation\n{modulation}\n")
 
 
 def test_sine_figures(tmp_path):
@@ -213,10 +218,74 @@ def test_sine_figures(tmp_path):
     assert figures["gain_10k"] == pytest.approx(1.02, rel=2e-3)
     assert figures["thd_db"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
     assert figures["vce_max_v"] == pytest.approx(1.31, abs=1e-3)
+    assert figures["vce_min_v"] == pytest.approx(0.43, abs=1e-3)
 
 
 def test_sine_rejects_wrong_modulation(tmp_path):
     write_sine(tmp_path, 0.11)
+    with pytest.raises(MeasureError):
+        measure.bench_sine(tmp_path)
+
+
+def test_sine_takes_modulation_from_the_deck(tmp_path):
+    print("tone at m = 1 with the deck's modulation file saying 1")
+    write_sine(tmp_path, 0.5, modulation=1)
+    assert measure.bench_sine(tmp_path)["gain_10k"] == pytest.approx(1.02, rel=2e-3)
+    (tmp_path / "sine_modulation.txt").write_text("modulation\n0.44\n")
+    with pytest.raises(MeasureError):
+        measure.bench_sine(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "modulation\n", "modulation\nnan\n", "other\n0.44\n", "modulation\n-0.44\n"])
+def test_sine_needs_the_modulation_file(tmp_path, text):
+    write_sine(tmp_path, 0.22)
+    if text is None:
+        (tmp_path / "sine_modulation.txt").unlink()
+    else:
+        (tmp_path / "sine_modulation.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_sine(tmp_path)
+
+
+@pytest.mark.parametrize("order", [("vce_q3", "vce_bias_qcc"), ("vce_bias_qcc", "vce_q3")])
+def test_vce_extremes_pick_the_worst_in_either_order(order):
+    print(f"low probe {order[0]}, high probe {order[1]}")
+    time = np.linspace(0, 1e-4, 1001)
+    record = {name: 0.6 + 0 * time for name in measure.NPN_PROBES}
+    record[order[0]] = 0.35 + 0.05 * np.sin(time * 1e5)
+    record[order[1]] = 1.2 + 0.1 * np.cos(time * 1e5)
+    lowest, highest = measure.vce_extremes(record)
+    assert lowest == pytest.approx(0.30, abs=1e-3)
+    assert highest == pytest.approx(1.30, abs=1e-3)
+
+
+def test_vce_extremes_count_an_unlisted_probe():
+    record = {name: 0.5 * np.ones(10) for name in measure.NPN_PROBES}
+    record["vce_extra"] = 1.6 * np.ones(10)
+    assert measure.vce_extremes(record) == (pytest.approx(0.5), pytest.approx(1.6))
+
+
+def test_vce_extremes_keep_the_sign():
+    record = {name: 0.5 * np.ones(10) for name in measure.NPN_PROBES}
+    record["vce_q8"] = np.linspace(0.4, -0.1, 10)
+    assert measure.vce_extremes(record)[0] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("probe", ["vce_bias_qcc", "vce_bias_qcr", "vce_q8"])
+def test_sine_fails_without_a_probe(tmp_path, probe):
+    write_sine(tmp_path, 0.22)
+    time = measure.read_table(tmp_path / "sine.txt")["time"]
+    probes = {name: 0.8 + 0 * time for name in measure.NPN_PROBES if name != probe}
+    write_sine(tmp_path, 0.22, probes=probes)
+    with pytest.raises(MeasureError):
+        measure.bench_sine(tmp_path)
+
+
+def test_sine_fails_on_a_garbled_probe(tmp_path):
+    write_sine(tmp_path, 0.22)
+    lines = (tmp_path / "sine.txt").read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " garbled"
+    (tmp_path / "sine.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         measure.bench_sine(tmp_path)
 
@@ -247,19 +316,53 @@ def test_settle_time_never_reached():
         measure.settle_time(time, 0.5 * np.ones_like(time), 0.9)
 
 
+def write_startup(folder, live="0.054 1.0e-6", bias_delay=5e-6, output_delay=8e-6):
+    time = np.linspace(0, 100e-6, 10001)
+    (folder / "startup_live.txt").write_text(f"live live_output\n{live}\n")
+    bias = 0.054 * (1 - np.exp(-time / bias_delay))
+    output = np.where(time < 20e-6, -5e-6, 1.0e-6 * (1 - np.exp(-(time - 20e-6) / output_delay)))
+    write_table(folder / "startup.txt", {"time": time, "bias": bias, "output": output})
+
+
 def test_startup_rejects_a_dead_operating_point(tmp_path):
-    time = np.linspace(0, 100e-6, 101)
-    (tmp_path / "startup_live.txt").write_text("live\n1e-4\n")
-    write_table(tmp_path / "startup.txt", {"time": time, "bias": 1e-4 * np.ones_like(time)})
+    write_startup(tmp_path, live="1e-4 1.0e-6")
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_rejects_a_dead_output(tmp_path):
+    write_startup(tmp_path, live="0.054 -2e-9")
     with pytest.raises(MeasureError):
         measure.bench_startup(tmp_path)
 
 
 def test_startup_figure(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
-    (tmp_path / "startup_live.txt").write_text("live\n0.054\n")
-    write_table(tmp_path / "startup.txt", {"time": time, "bias": 0.054 * (1 - np.exp(-time / 5e-6))})
-    assert measure.bench_startup(tmp_path)["t90_us"] == pytest.approx(11.51, abs=0.02)
+    write_startup(tmp_path)
+    figures = measure.bench_startup(tmp_path)
+    assert figures["t90_us"] == pytest.approx(11.51, abs=0.02)
+    assert figures["output_t90_us"] == pytest.approx(20 + 8 * math.log(10), abs=0.02)
+
+
+def test_startup_output_never_reached(tmp_path):
+    write_startup(tmp_path, live="0.054 1.2e-6")
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["live\n0.054\n", "live live_output\n0.054 garbled\n"])
+def test_startup_needs_both_live_values(tmp_path, text):
+    write_startup(tmp_path)
+    (tmp_path / "startup_live.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_fails_without_the_output_column(tmp_path):
+    write_startup(tmp_path)
+    record = measure.read_table(tmp_path / "startup.txt")
+    write_table(tmp_path / "startup.txt", {"time": record["time"], "bias": record["bias"]})
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
 
 
 def test_read_value_garbled(tmp_path):

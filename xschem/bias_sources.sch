@@ -10,7 +10,7 @@ C {iopin.sym} 120 -1300 0 0 {name=p2 lab=vssa}
 C {ipin.sym} 240 -1300 0 0 {name=p3 lab=vbp}
 C {ipin.sym} 360 -1300 0 0 {name=p4 lab=vbpc}
 C {opin.sym} 480 -1300 0 0 {name=p5 lab=vbn}
-C {opin.sym} 600 -1300 0 0 {name=p6 lab=vcasn}
+C {opin.sym} 600 -1300 0 0 {name=p6 lab=vcas}
 C {iopin.sym} 720 -1300 0 0 {name=p7 lab=vlift}
 C {ipin.sym} 840 -1300 0 0 {name=p8 lab=vlift_sense}
 C {iopin.sym} 960 -1300 0 0 {name=p9 lab=b}
@@ -19,6 +19,9 @@ C {iopin.sym} 1200 -1300 0 0 {name=p11 lab=h}
 C {iopin.sym} 1320 -1300 0 0 {name=p12 lab=b5}
 C {iopin.sym} 1440 -1300 0 0 {name=p13 lab=x2}
 C {iopin.sym} 1560 -1300 0 0 {name=p14 lab=ccol}
+C {ipin.sym} 1680 -1300 0 0 {name=p15 lab=trim2}
+C {ipin.sym} 1800 -1300 0 0 {name=p16 lab=trim1}
+C {ipin.sym} 1920 -1300 0 0 {name=p17 lab=trim0}
 T {Core sources} 0 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 60 -1060 0 0 {name=RPB w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 60 -1090 0 0 {name=l1 lab=vdda}
@@ -210,65 +213,133 @@ C {sg13g2_pr/cap_cmim.sym} 2300 80 0 0 {name=CVREF model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 2300 50 0 0 {name=l113 lab=vref}
 C {lab_pin.sym} 2300 110 0 0 {name=l114 lab=vssa}
 T {decoupling} 2410 70 0 0 0.2 0.2 {}
-T {vcasn generator} 2800 -1180 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -1060 0 0 {name=MNFEED w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 -1090 0 0 {name=l115 lab=feed_gate}
-C {lab_pin.sym} 2840 -1060 0 0 {name=l116 lab=vbn}
-C {lab_pin.sym} 2880 -1030 0 0 {name=l117 lab=feed_degen}
-C {lab_pin.sym} 2880 -1060 0 0 {name=l118 lab=vssa}
-T {unit sink, long L for flicker} 2970 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2860 -870 0 0 {name=RNFEED w=1u l=38u model=rppd body=vssa spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 2860 -900 0 0 {name=l119 lab=feed_degen}
-C {lab_pin.sym} 2860 -840 0 0 {name=l120 lab=vssa}
-T {unit degeneration 0.1 V} 2970 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -680 0 0 {name=MPFD w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 -710 0 0 {name=l121 lab=vdda}
-C {lab_pin.sym} 2840 -680 0 0 {name=l122 lab=feed_gate}
-C {lab_pin.sym} 2880 -650 0 0 {name=l123 lab=feed_gate}
-C {lab_pin.sym} 2880 -680 0 0 {name=l124 lab=vdda}
-T {low-drop feed mirror} 2970 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -490 0 0 {name=MPFM w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 -520 0 0 {name=l125 lab=vdda}
-C {lab_pin.sym} 2840 -490 0 0 {name=l126 lab=feed_gate}
-C {lab_pin.sym} 2880 -460 0 0 {name=l127 lab=vcasn}
-C {lab_pin.sym} 2880 -490 0 0 {name=l128 lab=vdda}
-T {low-drop feed mirror} 2970 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2860 -300 0 0 {name=CFEED model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {lab_pin.sym} 2860 -330 0 0 {name=l129 lab=feed_gate}
-C {lab_pin.sym} 2860 -270 0 0 {name=l130 lab=vdda}
-T {decoupling} 2970 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -110 0 0 {name=MSU w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 -140 0 0 {name=l131 lab=vdda}
-C {lab_pin.sym} 2840 -110 0 0 {name=l132 lab=vssa}
-C {lab_pin.sym} 2880 -80 0 0 {name=l133 lab=vcasn}
-C {lab_pin.sym} 2880 -110 0 0 {name=l134 lab=vdda}
-T {start-up leak, 45 to 90 nA} 2970 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 80 0 0 {name=MCASR w=20u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 50 0 0 {name=l135 lab=vcasn}
-C {lab_pin.sym} 2840 80 0 0 {name=l136 lab=vcasn}
-C {lab_pin.sym} 2880 110 0 0 {name=l137 lab=casc_level}
-C {lab_pin.sym} 2880 80 0 0 {name=l138 lab=vssa}
-T {replica of one MCCOL copy} 2970 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2860 270 0 0 {name=QCAS model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 2880 240 0 0 {name=l139 lab=casc_level}
-C {lab_pin.sym} 2840 270 0 0 {name=l140 lab=casc_level}
-C {lab_pin.sym} 2880 300 0 0 {name=l141 lab=stack_low}
-C {lab_pin.sym} 2880 270 0 0 {name=l142 lab=vssa}
-T {VBE of the stack, selft=0 below 0.1 K} 2970 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2860 460 0 0 {name=RCAS w=1u l=90u model=rppd body=vssa spiceprefix=X b=19 m=1}
-C {lab_pin.sym} 2860 430 0 0 {name=l143 lab=stack_low}
-C {lab_pin.sym} 2860 490 0 0 {name=l144 lab=vssa}
-T {PTAT lift of the collectors} 2970 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2860 650 0 0 {name=CVCASN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2860 620 0 0 {name=l145 lab=vcasn}
-C {lab_pin.sym} 2860 680 0 0 {name=l146 lab=vssa}
-T {small, so the leak lifts vcasn within 15 us} 2970 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 840 0 0 {name=MCCOL[2:0] w=20u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2880 810 0 0 {name=l147 lab=vdda}
-C {lab_pin.sym} 2840 840 0 0 {name=l148 lab=vcasn}
-C {lab_pin.sym} 2880 870 0 0 {name=l149 lab=ccol}
-C {lab_pin.sym} 2880 840 0 0 {name=l150 lab=vssa}
-T {collector cascode, 1 uA per copy} 2970 830 0 0 0.2 0.2 {}
+T {vcas generator} 2800 -1180 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 2860 -1060 0 0 {name=RPFB w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2860 -1090 0 0 {name=l401 lab=vdda}
+C {lab_pin.sym} 2860 -1030 0 0 {name=l402 lab=fb_source}
+T {unit degeneration 0.2 V} 2970 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -870 0 0 {name=MPFB w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 -900 0 0 {name=l403 lab=fb_source}
+C {lab_pin.sym} 2840 -870 0 0 {name=l404 lab=vbp}
+C {lab_pin.sym} 2880 -840 0 0 {name=l405 lab=fb_mid}
+C {lab_pin.sym} 2880 -870 0 0 {name=l406 lab=vdda}
+T {unit main, long L for flicker} 2970 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -680 0 0 {name=MCFB w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 -710 0 0 {name=l407 lab=fb_mid}
+C {lab_pin.sym} 2840 -680 0 0 {name=l408 lab=vbpc}
+C {lab_pin.sym} 2880 -650 0 0 {name=l409 lab=feed_bias}
+C {lab_pin.sym} 2880 -680 0 0 {name=l410 lab=vdda}
+T {unit cascode} 2970 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -490 0 0 {name=MNFB w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 -520 0 0 {name=l411 lab=feed_bias}
+C {lab_pin.sym} 2840 -490 0 0 {name=l412 lab=feed_bias}
+C {lab_pin.sym} 2880 -460 0 0 {name=l413 lab=fb_degen}
+C {lab_pin.sym} 2880 -490 0 0 {name=l414 lab=vssa}
+T {own undecoupled line, so the feed follows the PTAT cell and not the slow vbn} 2970 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 -300 0 0 {name=RNFB w=1u l=38u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2860 -330 0 0 {name=l415 lab=fb_degen}
+C {lab_pin.sym} 2860 -270 0 0 {name=l416 lab=vssa}
+T {unit degeneration 0.1 V} 2970 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -110 0 0 {name=MNFEED w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 -140 0 0 {name=l417 lab=feed_gate}
+C {lab_pin.sym} 2840 -110 0 0 {name=l418 lab=feed_bias}
+C {lab_pin.sym} 2880 -80 0 0 {name=l419 lab=feed_degen}
+C {lab_pin.sym} 2880 -110 0 0 {name=l420 lab=vssa}
+T {unit sink, long L for flicker} 2970 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 80 0 0 {name=RNFEED w=1u l=38u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2860 50 0 0 {name=l421 lab=feed_degen}
+C {lab_pin.sym} 2860 110 0 0 {name=l422 lab=vssa}
+T {unit degeneration 0.1 V} 2970 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 270 0 0 {name=MPFD w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 240 0 0 {name=l423 lab=vdda}
+C {lab_pin.sym} 2840 270 0 0 {name=l424 lab=feed_gate}
+C {lab_pin.sym} 2880 300 0 0 {name=l425 lab=feed_gate}
+C {lab_pin.sym} 2880 270 0 0 {name=l426 lab=vdda}
+T {low-drop feed mirror} 2970 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 460 0 0 {name=MPFM w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 430 0 0 {name=l427 lab=vdda}
+C {lab_pin.sym} 2840 460 0 0 {name=l428 lab=feed_gate}
+C {lab_pin.sym} 2880 490 0 0 {name=l429 lab=vcas}
+C {lab_pin.sym} 2880 460 0 0 {name=l430 lab=vdda}
+T {low-drop feed mirror, 0.2 V of drop left at slow_cold} 2970 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 650 0 0 {name=CFEED model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2860 620 0 0 {name=l431 lab=feed_gate}
+C {lab_pin.sym} 2860 680 0 0 {name=l432 lab=vdda}
+T {small decoupling, so the feed reaches vcas within 1 us of the bias} 2970 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 840 0 0 {name=MSU w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 810 0 0 {name=l433 lab=vdda}
+C {lab_pin.sym} 2840 840 0 0 {name=l434 lab=vssa}
+C {lab_pin.sym} 2880 870 0 0 {name=l435 lab=vcas}
+C {lab_pin.sym} 2880 840 0 0 {name=l436 lab=vdda}
+T {start-up leak, 45 to 90 nA} 2970 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2860 1030 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 2880 1000 0 0 {name=l437 lab=vcas}
+C {lab_pin.sym} 2840 1030 0 0 {name=l438 lab=vcas}
+C {lab_pin.sym} 2880 1060 0 0 {name=l439 lab=casc_level}
+C {lab_pin.sym} 2880 1030 0 0 {name=l440 lab=vssa}
+T {replica of one QCC copy at Io, selft=0 below 0.1 K} 2970 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2860 1220 0 0 {name=QCAS model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 2880 1190 0 0 {name=l441 lab=casc_level}
+C {lab_pin.sym} 2840 1220 0 0 {name=l442 lab=casc_level}
+C {lab_pin.sym} 2880 1250 0 0 {name=l443 lab=stack_low}
+C {lab_pin.sym} 2880 1220 0 0 {name=l444 lab=vssa}
+T {VBE of the stack, selft=0 below 0.1 K} 2970 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 1410 0 0 {name=RCAS w=1u l=89.96u model=rppd body=vssa spiceprefix=X b=24 m=1}
+C {lab_pin.sym} 2860 1380 0 0 {name=l445 lab=stack_low}
+C {lab_pin.sym} 2860 1440 0 0 {name=l446 lab=cas_msb}
+T {PTAT lift of the collectors, 13.6 times RMAIN of ptat_bias: the string follows the trim, so Io times it holds at every code} 2970 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 1600 0 0 {name=RCMSB w=1u l=88.58u model=rppd body=vssa spiceprefix=X b=8 m=1}
+C {lab_pin.sym} 2860 1570 0 0 {name=l447 lab=cas_msb}
+C {lab_pin.sym} 2860 1630 0 0 {name=l448 lab=cas_bit1}
+T {13.6 times RMSB of ptat_bias} 2970 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 1790 0 0 {name=RCBIT1 w=1u l=79.36u model=rppd body=vssa spiceprefix=X b=4 m=1}
+C {lab_pin.sym} 2860 1760 0 0 {name=l449 lab=cas_bit1}
+C {lab_pin.sym} 2860 1820 0 0 {name=l450 lab=cas_bit0}
+T {13.6 times RBIT1 of ptat_bias} 2970 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 1980 0 0 {name=RCBIT0 w=1u l=98.92u model=rppd body=vssa spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2860 1950 0 0 {name=l451 lab=cas_bit0}
+C {lab_pin.sym} 2860 2010 0 0 {name=l452 lab=vssa}
+T {13.6 times RBIT0 of ptat_bias} 2970 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 2170 0 0 {name=SCMSB w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 2140 0 0 {name=l453 lab=cas_msb}
+C {lab_pin.sym} 2840 2170 0 0 {name=l454 lab=msb_gate}
+C {lab_pin.sym} 2880 2200 0 0 {name=l455 lab=cas_bit1}
+C {lab_pin.sym} 2880 2170 0 0 {name=l456 lab=vssa}
+T {held on from vdda, source up to 0.4 V} 2970 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 2360 0 0 {name=SCBIT1 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 2330 0 0 {name=l457 lab=cas_bit1}
+C {lab_pin.sym} 2840 2360 0 0 {name=l458 lab=trim1}
+C {lab_pin.sym} 2880 2390 0 0 {name=l459 lab=cas_bit0}
+C {lab_pin.sym} 2880 2360 0 0 {name=l460 lab=vssa}
+T {gate on the pin, source below 0.1 V} 2970 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 2550 0 0 {name=SCBIT0 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 2520 0 0 {name=l461 lab=cas_bit0}
+C {lab_pin.sym} 2840 2550 0 0 {name=l462 lab=trim0}
+C {lab_pin.sym} 2880 2580 0 0 {name=l463 lab=vssa}
+C {lab_pin.sym} 2880 2550 0 0 {name=l464 lab=vssa}
+T {gate on the pin} 2970 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 2740 0 0 {name=MMSBUP w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 2710 0 0 {name=l465 lab=vdda}
+C {lab_pin.sym} 2840 2740 0 0 {name=l466 lab=vssa}
+C {lab_pin.sym} 2880 2770 0 0 {name=l467 lab=msb_gate}
+C {lab_pin.sym} 2880 2740 0 0 {name=l468 lab=vdda}
+T {weak pull-up, draws current only when trim2 is high} 2970 2730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 2930 0 0 {name=MMSBDN w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.5p ad=0.5p ps=3u pd=3u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 2900 0 0 {name=l469 lab=msb_gate}
+C {lab_pin.sym} 2840 2930 0 0 {name=l470 lab=trim2}
+C {lab_pin.sym} 2880 2960 0 0 {name=l471 lab=vssa}
+C {lab_pin.sym} 2880 2930 0 0 {name=l472 lab=vssa}
+T {overpowers the pull-up from 1.08 V} 2970 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 3120 0 0 {name=CVCAS model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2860 3090 0 0 {name=l473 lab=vcas}
+C {lab_pin.sym} 2860 3150 0 0 {name=l474 lab=vssa}
+T {small, so vcas follows the feed within 1 us} 2970 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2860 3310 0 0 {name=QCC[2:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 2880 3280 0 0 {name=l475 lab=vdda}
+C {lab_pin.sym} 2840 3310 0 0 {name=l476 lab=vcas}
+C {lab_pin.sym} 2880 3340 0 0 {name=l477 lab=ccol}
+C {lab_pin.sym} 2880 3310 0 0 {name=l478 lab=vssa}
+T {collector cascode, 1 uA per copy, no body effect, selft=0 below 0.1 K} 2970 3300 0 0 0.2 0.2 {}
 T {vlift regulator} 3360 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 3420 -1060 0 0 {name=RPTAIL[1:0] w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 3420 -1090 0 0 {name=l151 lab=vdda}
@@ -318,7 +389,7 @@ C {lab_pin.sym} 3440 270 0 0 {name=l180 lab=vssa}
 T {shunt sink of the lift current} 3530 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3420 460 0 0 {name=MZ w=0.3u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3440 430 0 0 {name=l181 lab=amp_out}
-C {lab_pin.sym} 3400 460 0 0 {name=l182 lab=vcasn}
+C {lab_pin.sym} 3400 460 0 0 {name=l182 lab=vcas}
 C {lab_pin.sym} 3440 490 0 0 {name=l183 lab=comp}
 C {lab_pin.sym} 3440 460 0 0 {name=l184 lab=vssa}
 T {triode zero resistor with few fF} 3530 450 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {out_mirror} 0 -1400 0 0 0.6 0.6 {}
 C {iopin.sym} 0 -1300 0 0 {name=p1 lab=vdda}
 C {iopin.sym} 120 -1300 0 0 {name=p2 lab=vssa}
 C {iopin.sym} 240 -1300 0 0 {name=p3 lab=c6}
-C {ipin.sym} 360 -1300 0 0 {name=p4 lab=vcasn}
+C {ipin.sym} 360 -1300 0 0 {name=p4 lab=vcas}
 C {ipin.sym} 480 -1300 0 0 {name=p5 lab=vbpc}
 C {opin.sym} 600 -1300 0 0 {name=p6 lab=iout}
 T {Use two units a side, because one unit under vbpc cannot carry 2.3 uA.} 0 -780 0 0 0.2 0.2 {}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1030 -480 0 0 {name=l40 lab=vdda}
 T {4u/1u: small drain cap against vdda ripple} 1120 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -300 0 0 {name=M1 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1p ad=1p ps=5u pd=5u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -330 0 0 {name=l41 lab=d}
-C {lab_pin.sym} -40 -300 0 0 {name=l42 lab=vcasn}
+C {lab_pin.sym} -40 -300 0 0 {name=l42 lab=vcas}
 C {lab_pin.sym} 0 -270 0 0 {name=l43 lab=c6}
 C {lab_pin.sym} 0 -300 0 0 {name=l44 lab=vssa}
 T {narrow: low cap on d, VCE of Q6 0.5 to 0.8 V} 90 -310 0 0 0.2 0.2 {}

@@ -1,0 +1,109 @@
+"""Sine bench npn13G2 probe coverage"""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+PROBE = re.compile(r"^let (vce_\w+) = v\(([^)]+)\)(?: - v\(([^)]+)\))?\s*$")
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of a SPICE text, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def bench_probes():
+    """{name: (collector node, emitter node)} from the sine deck; 0 where no second node."""
+    probes = {}
+    for line in (ROOT / "benches" / "sine.sp").read_text().splitlines():
+        match = PROBE.match(line)
+        if match:
+            probes[match.group(1)] = (match.group(2), match.group(3) or "0")
+    return probes
+
+
+def top_name(net, top_ports, top_map):
+    """Bench node name of a net of ilotra_lpf_open."""
+    if net not in top_ports:
+        return f"xdut.xlpf.{net}"
+    outer = top_map[net]
+    return {"vdda": "vdda", "vssa": "0"}.get(outer, f"xdut.{outer}")
+
+
+def npn_nodes():
+    """(instance, collector, emitter) of every npn13G2 in the filter, as bench node names."""
+    top = subcircuits((ROOT / "spice" / "ilotra_lpf.spice").read_text())
+    open_ports, open_body = top["ilotra_lpf_open"]
+    closed_ports, closed_body = top["ilotra_lpf"]
+    wrapper = next(words for words in closed_body if words[-1] == "ilotra_lpf_open")
+    top_map = dict(zip(open_ports, wrapper[1:-1]))
+    nodes = []
+    for words in open_body:
+        if not words[0].lower().startswith("x"):
+            continue
+        instance, nets, cell = words[0], words[1:-1], words[-1]
+        netlist = ROOT / "build" / f"{cell}.spice"
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} is missing; run make first")
+        ports, body = subcircuits(netlist.read_text())[cell]
+        port_nets = dict(zip(ports, nets))
+
+        def name(node):
+            if node in port_nets:
+                return top_name(port_nets[node], open_ports, top_map)
+            return f"xdut.xlpf.{instance}.{node}"
+
+        for device in body:
+            if "npn13G2" in device:
+                model = device.index("npn13G2")
+                collector, base, emitter = device[1:4]
+                assert model == 5, f"unexpected npn13G2 line {' '.join(device)}"
+                nodes.append((f"{instance}.{device[0]}", name(collector), name(emitter)))
+    return nodes
+
+
+def test_every_npn_has_a_probe():
+    probes = set(bench_probes().values())
+    nodes = npn_nodes()
+    print(f"{len(nodes)} npn13G2 instances, {len(probes)} probes")
+    assert len(nodes) > 300
+    missing = sorted({(device.split("[")[0], collector, emitter) for device, collector, emitter in nodes
+                      if (collector, emitter) not in probes})
+    assert not missing, f"npn13G2 without a probe: {missing}"
+
+
+def test_bench_writes_the_probes_that_measure_reads():
+    probes = bench_probes()
+    deck = (ROOT / "benches" / "sine.sp").read_text()
+    written = re.search(r"^wrdata sine\.txt (.*)$", deck, re.M).group(1).split()
+    assert set(probes) == set(measure.NPN_PROBES)
+    assert set(measure.NPN_PROBES) <= set(written)
+
+
+def test_probe_parser_reads_both_forms():
+    assert PROBE.match("let vce_q1 = v(xdut.xlpf.b) - v(xdut.vlift)").groups() == ("vce_q1", "xdut.xlpf.b", "xdut.vlift")
+    assert PROBE.match("let vce_ptat_q1 = v(xdut.xlpf.xptat.base)").group(3) is None
