@@ -11,13 +11,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["ptat_bias", "bias_sources", "vi_input", "lpf_core", "out_mirror"]
 
-# Both ends of the input common-mode range; each guess is the mean of the two
-COMMON_MODES = [0.6, 0.85]
+# Input common modes, each with its own set, and the condition that selects it. At fast_hot a set
+# taken at one common mode stopped the operating point at the others, so each run gets the set of
+# its own common mode.
+COMMON_MODES = [(0.6, "vcm < 0.7"), (0.85, "vcm > 0.8"), (0.75, None)]
 KIT_SUBCIRCUIT_NODES = re.compile(r"^[^.]+\.[^.]+\.")
 
-# Leave the input resistor's nodes unguessed: its halves carry their rppd wells on their outer ends, and held
-# there while the inner nodes start at zero, they stopped the fast_hot operating point on a singular matrix.
-UNGUESSED = {"xinput.sp", "xinput.sn", "xinput.rm"}
+# Start-up transients that run at once
+PARALLEL = 4
 
 # Corner, supply, temperature, MOS, resistor, capacitor and HBT libraries, and the condition that selects it
 CORNERS = [
@@ -28,9 +29,8 @@ CORNERS = [
 
 HEADER = """\
 * Operating-point guesses for ngspice (written by scripts/make_op_guess.py, do not edit)
-* From the end of a start-up transient at each corner, with every node at zero at the start,
-* at both ends of the input common-mode range, averaged.
-* The supply selects the corner's set.
+* From the end of a start-up transient at each corner and input common mode, with every node at
+* zero at the start. The supply and the common mode select the set.
 * The rppd model sends ngspice's first Newton steps to NaN from an all-zero start, so a plain
 * operating point fails in some runs; these guesses start it near the live state instead.
 """
@@ -77,7 +77,7 @@ def local_name(name):
         local = name[len("xdut."):]
     else:
         return None
-    if "#" in local or KIT_SUBCIRCUIT_NODES.match(local) or local in UNGUESSED:
+    if "#" in local or KIT_SUBCIRCUIT_NODES.match(local):
         return None
     return local
 
@@ -95,42 +95,49 @@ def guesses(values):
     return found
 
 
+def run_transients(top, init, models):
+    """Run every start-up transient, PARALLEL at a time; return the final point of each."""
+    waiting = [(corner, common_mode) for corner in CORNERS for common_mode, _ in COMMON_MODES]
+    running, finals = [], {}
+    while waiting or running:
+        while waiting and len(running) < PARALLEL:
+            corner, common_mode = waiting.pop(0)
+            folder = Path(top) / f"{corner[0]}_{common_mode}"
+            folder.mkdir()
+            (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+            (folder / "guess.sp").write_text(deck(models, corner, common_mode))
+            print(f"running the start-up transient at {corner[0]}, common mode {common_mode} V", flush=True)
+            environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+            process = subprocess.Popen(["ngspice", "-b", "guess.sp"], cwd=folder, env=environment,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            running.append((corner, common_mode, folder, process))
+        corner, common_mode, folder, process = running.pop(0)
+        output, _ = process.communicate(timeout=1200)
+        if process.returncode != 0 or not (folder / "final.raw").exists():
+            sys.stderr.write(output[-3000:])
+            raise SystemExit(f"the start-up transient failed in {folder.name}")
+        finals[(corner[0], common_mode)] = guesses(last_point(folder / "final.raw"))
+    return finals
+
+
 def main():
     base = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     init += [f"osdi {path}" for path in sorted((base / "osdi").glob("*.osdi"))]
-    blocks = []
     with tempfile.TemporaryDirectory() as top:
-        runs = []
-        for corner in CORNERS:
-            for common_mode in COMMON_MODES:
-                folder = Path(top) / f"{corner[0]}_{common_mode}"
-                folder.mkdir()
-                (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-                (folder / "guess.sp").write_text(deck(base / "models", corner, common_mode))
-                print(f"running the start-up transient at {corner[0]}, common mode {common_mode} V")
-                environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-                process = subprocess.Popen(["ngspice", "-b", "guess.sp"], cwd=folder, env=environment,
-                                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-                runs.append((corner, folder, process))
-        found = {}
-        for corner, folder, process in runs:
-            output, _ = process.communicate(timeout=1200)
-            if process.returncode != 0 or not (folder / "final.raw").exists():
-                sys.stderr.write(output[-3000:])
-                raise SystemExit(f"the start-up transient failed in {folder.name}")
-            found.setdefault(corner, []).append(guesses(last_point(folder / "final.raw")))
-        for corner in CORNERS:
-            low, high = found[corner]
-            kept = {name: (low[name] + high[name]) / 2 for name in low}
-            condition = "op_guess == 1" + (f" && {corner[-1]}" if corner[-1] else "")
-            lines = [f".nodeset v({name})={value:.4f}" for name, value in sorted(kept.items())]
-            blocks.append((condition, lines))
-            print(f"{corner[0]}: {len(lines)} guesses")
+        finals = run_transients(top, init, base / "models")
 
+    # Corners outside, common modes inside, each ending in the set without a condition
     text = HEADER
-    for index, (condition, lines) in enumerate(blocks):
-        text += (".if" if index == 0 else ".elseif") + f" ({condition})\n" + "\n".join(lines) + "\n"
+    first = True
+    for corner in CORNERS:
+        for common_mode, mode_condition in COMMON_MODES:
+            terms = ["op_guess == 1"] + [term for term in (corner[-1], mode_condition) if term]
+            found = finals[(corner[0], common_mode)]
+            lines = [f".nodeset v({name})={value:.4f}" for name, value in sorted(found.items())]
+            text += (".if" if first else ".elseif") + f" ({' && '.join(terms)})\n" + "\n".join(lines) + "\n"
+            first = False
+            print(f"{corner[0]}, common mode {common_mode} V: {len(lines)} guesses")
     target = ROOT / "spice" / "op_guess.spice"
     target.write_text(text + ".endif\n")
     print(f"wrote {target}")
