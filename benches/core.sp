@@ -2,9 +2,14 @@ Ilotra core alone: ac response from Iin to the Q6 collector current
 
 * Bias sources of the core at Io = 1 uA
 .param io=1u
-Vlift vlift 0 0.3
-Vccol ccol 0 1.15
-Vc6 c6 0 1.05
+
+* Lift, collector and output levels of the whole filter at each corner's supply
+.param vlift_level={vdd < 2.4 ? 0.262 : vdd > 2.6 ? 0.351 : 0.290}
+.param ccol_level={vdd < 2.4 ? 1.355 : vdd > 2.6 ? 1.509 : 1.420}
+.param c6_level={vdd < 2.4 ? 1.065 : vdd > 2.6 ? 1.200 : 1.136}
+Vlift vlift 0 {vlift_level}
+Vccol ccol 0 {ccol_level}
+Vc6 c6 0 {c6_level}
 Ib vdd_core b {io}
 Ih vdd_core h {io}
 Ib5 vdd_core b5 {io}
