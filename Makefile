@@ -39,11 +39,15 @@ build/lpf_core.gds: layout/lpf_core.tcl
 # The dummy npn13G2 around the arrays have every terminal on vssa, so their inner nodes carry no DC
 # conductance and ngspice's operating point fails in most mismatch samples. They carry no current,
 # so the project's own extraction is Magic's without them; LVS drops them as shorted too.
+# Magic writes npn13G2 without selft, which leaves the kit's self-heating node on. At about 1 uW a
+# device heats by millikelvin, but that node went NaN in 3 of 16 fast_hot seeds, so set selft=0 as
+# the schematic does.
 build/lpf_core.extracted.spice: build/lpf_core.gds build/lpf_core.spice signoff/lpf_core.toml
 	@echo "extracting lpf_core"
 	@signoff extract signoff/lpf_core.toml lpf_core > build/lpf_core.extract.log 2>&1 || { cat build/lpf_core.extract.log; exit 1; }
-	@{ echo "* lpf_core extracted by Magic through signoff extract, shorted dummy npn13G2 removed by make"; \
-	  awk 'tolower($$6) == "npn13g2" && $$2 == $$3 && $$3 == $$4 && $$4 == $$5 { next } { print }' build/extracted/lpf_core.spice; } > $@
+	@{ echo "* lpf_core extracted by Magic through signoff extract; make removed the shorted dummy npn13G2 and set selft=0"; \
+	  awk 'tolower($$6) == "npn13g2" && $$2 == $$3 && $$3 == $$4 && $$4 == $$5 { next } \
+	       tolower($$6) == "npn13g2" { print $$0 " selft=0"; next } { print }' build/extracted/lpf_core.spice; } > $@
 	@test $$(grep -ci '^x.* npn13g2 ' $@) -eq $$(grep -ci '^x.* npn13g2 ' build/lpf_core.spice) || { echo "npn13G2 count of $@ differs from the schematic"; exit 1; }
 
 # Measure the latch-up and wide-metal spacing rules on the core
@@ -76,7 +80,7 @@ signoff: all
 	signoff run signoff/ilotra.toml
 	signoff run signoff/lpf_core.toml
 
-test: all unit signoff
+test: all unit rules signoff
 	@echo "pending rows:"
 	@cat signoff/pending
 
