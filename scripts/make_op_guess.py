@@ -27,10 +27,14 @@ CORNERS = [
     ("tt", 2.5, 27, "mos_tt", "res_typ", "cap_typ", "hbt_typ", None),
 ]
 
+# op_guess = 1 picks a corner's set by the supply. A corner whose supply and process disagree, as
+# ss at 2.75 V, names its set instead: 2 for slow_cold, 3 for fast_hot, 4 for tt.
+SET_NUMBERS = {"slow_cold": 2, "fast_hot": 3, "tt": 4}
+
 HEADER = """\
 * Operating-point guesses for ngspice (written by scripts/make_op_guess.py, do not edit)
 * From the end of a start-up transient at each corner and input common mode, with every node at
-* zero at the start. The supply and the common mode select the set.
+* zero at the start. The supply, or op_guess above 1, and the common mode select the set.
 * The rppd model sends ngspice's first Newton steps to NaN from an all-zero start, so a plain
 * operating point fails in some runs; these guesses start it near the live state instead.
 """
@@ -132,14 +136,18 @@ def main():
     first = True
     for corner in CORNERS:
         for common_mode, mode_condition in COMMON_MODES:
-            terms = ["op_guess == 1"] + [term for term in (corner[-1], mode_condition) if term]
+            by_supply = "op_guess == 1" + (f" && {corner[-1]}" if corner[-1] else "")
+            terms = [f"(op_guess == {SET_NUMBERS[corner[0]]} || ({by_supply}))"]
+            terms += [mode_condition] if mode_condition else []
             found = finals[(corner[0], common_mode)]
             lines = [f".nodeset v({name})={value:.4f}" for name, value in sorted(found.items())]
             text += (".if" if first else ".elseif") + f" ({' && '.join(terms)})\n" + "\n".join(lines) + "\n"
             first = False
             print(f"{corner[0]}, common mode {common_mode} V: {len(lines)} guesses")
     target = ROOT / "spice" / "op_guess.spice"
-    target.write_text(text + ".endif\n")
+    staging = target.with_suffix(".new")
+    staging.write_text(text + ".endif\n")
+    staging.replace(target)
     print(f"wrote {target}")
 
 

@@ -1,9 +1,9 @@
 * Operating-point guesses for ngspice (written by scripts/make_op_guess.py, do not edit)
 * From the end of a start-up transient at each corner and input common mode, with every node at
-* zero at the start. The supply and the common mode select the set.
+* zero at the start. The supply, or op_guess above 1, and the common mode select the set.
 * The rppd model sends ngspice's first Newton steps to NaN from an all-zero start, so a plain
 * operating point fails in some runs; these guesses start it near the live state instead.
-.if (op_guess == 1 && vdd < 2.4 && vcm < 0.7)
+.if ((op_guess == 2 || (op_guess == 1 && vdd < 2.4)) && vcm < 0.7)
 .nodeset v(a)=0.9344
 .nodeset v(afb)=0.9344
 .nodeset v(b)=1.6069
@@ -74,15 +74,15 @@
 .nodeset v(xinput.tn2)=1.9510
 .nodeset v(xinput.tp1)=2.0679
 .nodeset v(xinput.tp2)=1.9510
-.nodeset v(xout.d)=1.3520
+.nodeset v(xout.d)=1.3521
 .nodeset v(xout.m1)=1.9043
 .nodeset v(xout.m2)=1.9043
 .nodeset v(xout.m3)=1.9040
 .nodeset v(xout.m4)=1.9040
-.nodeset v(xout.s1)=2.1587
-.nodeset v(xout.s2)=2.1587
-.nodeset v(xout.s3)=2.1587
-.nodeset v(xout.s4)=2.1587
+.nodeset v(xout.s1)=2.1588
+.nodeset v(xout.s2)=2.1588
+.nodeset v(xout.s3)=2.1588
+.nodeset v(xout.s4)=2.1588
 .nodeset v(xptat.a_middle)=1.9510
 .nodeset v(xptat.a_source)=2.0679
 .nodeset v(xptat.b_middle)=1.9509
@@ -101,7 +101,7 @@
 .nodeset v(xptat.string_bit0)=0.0035
 .nodeset v(xptat.string_bit1)=0.0104
 .nodeset v(xptat.string_msb)=0.0105
-.elseif (op_guess == 1 && vdd < 2.4 && vcm > 0.8)
+.elseif ((op_guess == 2 || (op_guess == 1 && vdd < 2.4)) && vcm > 0.8)
 .nodeset v(a)=0.9344
 .nodeset v(afb)=0.9344
 .nodeset v(b)=1.6069
@@ -172,15 +172,15 @@
 .nodeset v(xinput.tn2)=1.9511
 .nodeset v(xinput.tp1)=2.0679
 .nodeset v(xinput.tp2)=1.9511
-.nodeset v(xout.d)=1.3520
+.nodeset v(xout.d)=1.3522
 .nodeset v(xout.m1)=1.9043
 .nodeset v(xout.m2)=1.9043
 .nodeset v(xout.m3)=1.9040
 .nodeset v(xout.m4)=1.9040
-.nodeset v(xout.s1)=2.1587
-.nodeset v(xout.s2)=2.1587
-.nodeset v(xout.s3)=2.1587
-.nodeset v(xout.s4)=2.1587
+.nodeset v(xout.s1)=2.1588
+.nodeset v(xout.s2)=2.1588
+.nodeset v(xout.s3)=2.1588
+.nodeset v(xout.s4)=2.1588
 .nodeset v(xptat.a_middle)=1.9510
 .nodeset v(xptat.a_source)=2.0679
 .nodeset v(xptat.b_middle)=1.9509
@@ -199,7 +199,7 @@
 .nodeset v(xptat.string_bit0)=0.0035
 .nodeset v(xptat.string_bit1)=0.0104
 .nodeset v(xptat.string_msb)=0.0105
-.elseif (op_guess == 1 && vdd < 2.4)
+.elseif ((op_guess == 2 || (op_guess == 1 && vdd < 2.4)))
 .nodeset v(a)=0.9344
 .nodeset v(afb)=0.9344
 .nodeset v(b)=1.6069
@@ -270,15 +270,15 @@
 .nodeset v(xinput.tn2)=1.9510
 .nodeset v(xinput.tp1)=2.0679
 .nodeset v(xinput.tp2)=1.9510
-.nodeset v(xout.d)=1.3520
+.nodeset v(xout.d)=1.3522
 .nodeset v(xout.m1)=1.9043
 .nodeset v(xout.m2)=1.9043
 .nodeset v(xout.m3)=1.9040
 .nodeset v(xout.m4)=1.9040
-.nodeset v(xout.s1)=2.1587
-.nodeset v(xout.s2)=2.1587
-.nodeset v(xout.s3)=2.1587
-.nodeset v(xout.s4)=2.1587
+.nodeset v(xout.s1)=2.1588
+.nodeset v(xout.s2)=2.1588
+.nodeset v(xout.s3)=2.1588
+.nodeset v(xout.s4)=2.1588
 .nodeset v(xptat.a_middle)=1.9510
 .nodeset v(xptat.a_source)=2.0679
 .nodeset v(xptat.b_middle)=1.9509
@@ -297,7 +297,7 @@
 .nodeset v(xptat.string_bit0)=0.0035
 .nodeset v(xptat.string_bit1)=0.0104
 .nodeset v(xptat.string_msb)=0.0105
-.elseif (op_guess == 1 && vdd > 2.6 && vcm < 0.7)
+.elseif ((op_guess == 3 || (op_guess == 1 && vdd > 2.6)) && vcm < 0.7)
 .nodeset v(a)=0.8906
 .nodeset v(afb)=0.8906
 .nodeset v(b)=1.4302
@@ -395,7 +395,7 @@
 .nodeset v(xptat.string_bit0)=0.0046
 .nodeset v(xptat.string_bit1)=0.0136
 .nodeset v(xptat.string_msb)=0.0137
-.elseif (op_guess == 1 && vdd > 2.6 && vcm > 0.8)
+.elseif ((op_guess == 3 || (op_guess == 1 && vdd > 2.6)) && vcm > 0.8)
 .nodeset v(a)=0.8906
 .nodeset v(afb)=0.8906
 .nodeset v(b)=1.4302
@@ -493,7 +493,7 @@
 .nodeset v(xptat.string_bit0)=0.0046
 .nodeset v(xptat.string_bit1)=0.0136
 .nodeset v(xptat.string_msb)=0.0137
-.elseif (op_guess == 1 && vdd > 2.6)
+.elseif ((op_guess == 3 || (op_guess == 1 && vdd > 2.6)))
 .nodeset v(a)=0.8906
 .nodeset v(afb)=0.8906
 .nodeset v(b)=1.4302
@@ -591,7 +591,7 @@
 .nodeset v(xptat.string_bit0)=0.0046
 .nodeset v(xptat.string_bit1)=0.0136
 .nodeset v(xptat.string_msb)=0.0137
-.elseif (op_guess == 1 && vcm < 0.7)
+.elseif ((op_guess == 4 || (op_guess == 1)) && vcm < 0.7)
 .nodeset v(a)=0.9184
 .nodeset v(afb)=0.9184
 .nodeset v(b)=1.5473
@@ -689,7 +689,7 @@
 .nodeset v(xptat.string_bit0)=0.0038
 .nodeset v(xptat.string_bit1)=0.0115
 .nodeset v(xptat.string_msb)=0.0116
-.elseif (op_guess == 1 && vcm > 0.8)
+.elseif ((op_guess == 4 || (op_guess == 1)) && vcm > 0.8)
 .nodeset v(a)=0.9184
 .nodeset v(afb)=0.9184
 .nodeset v(b)=1.5473
@@ -787,7 +787,7 @@
 .nodeset v(xptat.string_bit0)=0.0038
 .nodeset v(xptat.string_bit1)=0.0115
 .nodeset v(xptat.string_msb)=0.0116
-.elseif (op_guess == 1)
+.elseif ((op_guess == 4 || (op_guess == 1)))
 .nodeset v(a)=0.9184
 .nodeset v(afb)=0.9184
 .nodeset v(b)=1.5473

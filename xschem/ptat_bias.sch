@@ -174,6 +174,12 @@ C {lab_pin.sym} 2780 200 0 0 {name=l98 lab=startup_gate}
 C {lab_pin.sym} 2820 230 0 0 {name=l99 lab=vssa}
 C {lab_pin.sym} 2820 200 0 0 {name=l100 lab=vssa}
 T {pulls vbp down, 13 to 20 uA while the cell is dry} 2910 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=MKICKC w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.5p ad=0.5p ps=3u pd=3u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2820 370 0 0 {name=l200 lab=vbpc}
+C {lab_pin.sym} 2780 400 0 0 {name=l201 lab=startup_gate}
+C {lab_pin.sym} 2820 430 0 0 {name=l202 lab=vssa}
+C {lab_pin.sym} 2820 400 0 0 {name=l203 lab=vssa}
+T {pulls vbpc down with vbp: its 3.75 pF otherwise slews at 0.1 V/us and held the bias off for 7 us at slow_cold} 2910 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -600 0 0 {name=CVBP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -630 0 0 {name=l101 lab=vbp}
 C {lab_pin.sym} 3500 -570 0 0 {name=l102 lab=vdda}
