@@ -158,3 +158,115 @@ bias. Without them the same decks converge in 2 s in every sample, with self-hea
 The whole filter therefore simulates the project's own extraction, which is Magic's netlist less
 the shorted dummies (build/lpf_core.extracted.spice, written by make). They carry no current, and
 LVS drops them too.
+
+Q short of its design value by base currents
+---------------------------------------------
+With Q7 to Q10 doubled, Q came out at 1.94 at tt against 2.0 by hand. The base currents of Q4, Q7
+and Q8 add about 7.7 nA to the damping current and take 1% from Q3's current:
+Q = sqrt(IE3 IE4) / (IE4 - Isrc + 2 IB4 + IC7 IB7 / IE8), and C1's wire load takes another 0.9%.
+RNX2, the x2 sink's degeneration, is 2% longer (38.75 um), so the sink draws 27 nA less and Q is
+2.049 at tt, 2.026 at slow_cold and 2.064 at fast_hot (schematic, ac bench).
+
+No weak node behind the rshunt shift
+------------------------------------
+With rshunt = 1e11, fo moved 0.4% and Q 1.3% at fast_hot, which looked like a node held at pA per
+volt. Comparing operating points with and without rshunt, no node moves by more than 4.6 mV. The
+shift is the load itself: 1e11 ohm on each of the roughly 336 internal nodes of the core's units
+draws about 10 pA a node, which is near the base currents that set Q (fo -0.92%, Q -2.4% at tt).
+There is no circuit fault to mend there, and rshunt stays out of the benches.
+
+Sixteen seeds understate sigma
+------------------------------
+At tt, 16 seeds gave sigma(fo) 1.73% and sigma(Q) 1.56%, and 48 seeds 2.37% and 2.42%, against a
+hand budget of 2.26% and 3.45% (schematic, ac bench). A sigma from 16 samples has a spread of
+about 18% of itself, and these seeds fell low. The 3 sigma rows are therefore read with the budget
+in doc/design_review.rst beside them.
+
+Core collectors under an hv NMOS cascode
+----------------------------------------
+Q2, Q3 and Q8 share ccol. Under the hv NMOS cascode, whose VGS is 0.8 to 1.0 V with body effect,
+ccol sat 0.4 to 0.5 V below the bases of these devices: VCE 0.17 V at rest at slow_cold and 0.08 V
+for Q8 at m = 1. Three npn13G2 followers QCC with their bases on vcas now set ccol, and the replica
+stack that sets vcas gets an npn13G2 diode QCR in place of the NMOS, so that ccol = vcas - VBE sits
+at 1.355 V at slow_cold, 1.420 V at tt and 1.509 V at fast_hot (schematic operating point). The
+smallest VCE in the 10 kHz tone at m = 0.44 is 0.407 V at slow_cold (extracted core, sine bench).
+
+Trim code moves the cascode line
+--------------------------------
+With RCAS fixed, the trim code moves Io and with it Io times RCAS, which sets vcas. At code +3 and
+slow_cold the vcas feed MPFM went into triode, and at codes -3 and -4 and fast_hot QCC's VCE rose
+to 1.43 to 1.53 V. RCAS is now split like the PTAT trim string and switched by the same pins, so
+Io times RCAS holds at every code: at slow_cold, code 011, MPFM keeps 0.187 V against 0.190 V at
+000, and at fast_hot, code 100, QCC's VCE is 1.224 V (whole filter with the extracted core,
+operating points outside the benches).
+
+Self-heating of extracted transistors
+-------------------------------------
+Magic writes npn13G2 without selft, so the extracted core ran with the kit's self-heating node on,
+while the schematic sets selft=0. At about 1 uW a device heats by millikelvin, but ngspice printed
+that the model's temperature limiting received NaN, and 3 of 16 fast_hot seeds failed their
+operating point. make now sets selft=0 on every extracted npn13G2, as the schematic does.
+
+Full-scale THD is set mostly outside the core
+---------------------------------------------
+Raising ccol lifted the smallest VCE at m = 1 and slow_cold from 0.08 V to 0.345 V, but THD at
+m = 1 stayed at -35.3 dB there (extracted core, sine bench). The extracted core alone, fed by an
+ideal 10 kHz current at m = 1 from the core bench's sources at slow_cold, gives -40.7 dB (-59.6 dB
+at m = 0.44), so most of the full-scale distortion comes from the input stage and the output
+mirror, where the degenerated PMOS pair runs one side to near zero current at m = 1. Those two
+blocks were not run alone at m = 1. The stretch row thd_full_scale prints the figure; the
+specification's THD row at m = 0.44 is met.
+
+Operating point at fast_hot on the extracted core
+-------------------------------------------------
+With the extracted core, every bench at fast_hot and the input common mode of 0.75 V failed its
+operating point with a singular matrix at the input resistor's midpoint, while the 0.6 V and
+0.85 V runs converged; with the guesses left out, tt failed instead. The recorded attempts, in
+order:
+
+1. The input resistor's nodes left out of the guesses (schematic): fast_hot seeds 7 and 15 then
+   converged, but on the extracted core 3 of 16 fast_hot seeds and the nominal runs failed.
+2. selft=0 on the extracted npn13G2 ("Self-heating of extracted transistors"): the model's NaN
+   message went away, and 4 of 16 fast_hot seeds and the nominal ac run still failed.
+3. One guess set for each input common mode (0.6, 0.75 and 0.85 V) at each corner, picked by the
+   deck's vcm, in place of the mean of the two ends: the nominal runs converge at tt and slow_cold,
+   and so do all 16 seeds there.
+
+Also run and rejected: KLU (the nominal runs converge, but 10 of 16 fast_hot seeds fail, and
+ngspice's noise analysis does not run with it), a transient operating point with the supply ramped
+(it landed on a state with fo 120 kHz and Q 0.56), a larger iteration limit, reltol 1e-3, the
+input resistor's wells on vssa, and guesses for the nodes inside the kit's subcircuits.
+
+At fast_hot the outcome moves with the fourth decimal of the guesses: one set left the 0.85 V runs
+and seeds 3, 7 and 12 without an operating point, and the set written after MKICKC was added,
+which differs only in that decimal, leaves the loops bench and seed 10. The failures sit in
+Newton steps through the internal nodes of the kit's rppd and PSP devices, which no guess
+reaches, and no weak node of the circuit shows in them ("No weak node behind the rshunt shift").
+The runs without an operating point stay in signoff/pending with the figures of the others.
+
+Crossing with the wrong guesses
+-------------------------------
+The guesses pick their set by the supply, so ss at 2.75 V and 0 C started from fast_hot's set and
+had no operating point in any bench. crossings/crossings.toml now names the set of the corner's own
+process and temperature (op_guess = 2 or 3), and ss at 2.75 V converges (fo 48.89 kHz, Q 2.023,
+`make crossings`).
+
+Bias held off by the slow cascode line
+--------------------------------------
+At the crossing of ss, 2.25 V and 85 C, iout took 50.4 us to reach 90% of its value, over the
+50 us row, and 49.9 us at slow_cold. The start-up kick pulled vbp down, but vbpc, with its 3.75 pF
+to vdda, slewed down at 0.1 V/us on the sink's own current, and the PTAT cell stayed off until
+about 17 us, 7 us after the supply ramp. MKICKC, a copy of the kick device on vbpc, pulls both
+lines down together: at slow_cold the bias t90 falls from 18.5 to 9.8 us and the output t90 from
+49.9 to 42.0 us, and at the crossing from 50.4 to 42.6 us (startup bench, extracted core, signoff
+run and `make crossings`). The output is then set by
+its own ring: the core wakes with an overshoot near twice the final value, and at Q = 2 and 48 kHz
+the ring decays by 10 in about 30 us.
+
+Circuit faults under the extracted core
+---------------------------------------
+Once every row simulated the extracted core, the two planted circuit faults, written as slips in
+the core's schematic, stopped the rows with an error: the extraction no longer matched the patched
+schematic, so no row could fail on its figure. Each slip is now made in both the schematic and
+layout/lpf_core.tcl, as a designer who sized the array wrong would make it, and the fault's build
+draws and extracts the core again.

@@ -148,11 +148,256 @@ Findings from the first schematic runs
      - Start-up reworked so that a plain op converges to the live state.
      - startup row (dead operating point fails it)
 
+Findings on the first cut
+-------------------------
+
+The review of the first cut (*Ilotra design review*, section "Review of the first cut", findings
+13 to 18) reran the first cut's benches outside CI. Each row below is one of those findings,
+numbered on from the rows above, with its figure after the fix. Figures marked *extracted* come
+from the signoff run of the current design that the README lists; the others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and figure after it
+     - Covered by
+   * - 21
+     - (13) fo over 16 seeds at slow_cold had a mean of 48.52 kHz and a sigma of 3.1%, so mean minus
+       3 sigma was 44.0 kHz; Q had a mean of 1.90 and a sigma of 3.9%, mean minus 3 sigma 1.68.
+     - serious
+     - Q7 to Q10 units of 32 instances, the PTAT pair of 16 and 128 instances, RNX2 2% longer so
+       that Q is 2.04 at tt. Over 16 seeds at slow_cold, fo spans 46.67 to 50.71 kHz
+       (mean 48.77, sigma 2.06%, mean minus 3 sigma 45.75 kHz) and Q 1.971 to 2.213 (sigma 2.93%,
+       mean minus 3 sigma 1.849); at fast_hot, over the 15 seeds with an operating point, fo spans
+       69.41 to 75.42 kHz (mean plus 3 sigma 77.17 kHz) and Q 2.019 to 2.211 (extracted).
+     - fo_mismatch_extremes, q_mismatch_extremes, fo_mismatch_3sigma, q_mismatch_3sigma
+   * - 22
+     - (14) ccol sat 0.4 to 0.5 V below the bases of Q2, Q3 and Q8: VCE 0.17 V at rest at slow_cold,
+       0.08 V for Q8 at m = 1, where THD was -35.8 dB.
+     - serious
+     - npn13G2 collector followers QCC on vcas (`Findings on the collector change`_). At m = 0.44 the smallest VCE is 0.407, 0.488 and 0.432 V
+       at slow_cold, tt and fast_hot, and the largest 1.245 V at fast_hot. At m = 1 the smallest
+       is 0.345, 0.402 and 0.291 V and THD -35.3, -38.9 and -42.5 dB (extracted); the full-scale
+       THD comes mostly from outside the core (doc/design_notes.rst).
+     - vce_min, npn_vce, thd_full_scale (stretch)
+   * - 23
+     - (15) Seed 15 at fast_hot had no operating point; with rshunt = 1e11 every seed converged but
+       fo moved 0.4% and Q 1.3%.
+     - serious
+     - No weak node: with and without rshunt no node moves by more than 4.6 mV, and the shift is
+       rshunt's own load on about 336 core nodes (doc/design_notes.rst). rshunt stays out of the
+       benches. The failures are ngspice's Newton steps through the kit's rppd and PSP internal
+       nodes; three changes were recorded (input resistor nodes left out of the guesses, selft=0 on
+       the extracted transistors, a guess set for each input common mode). All 16 seeds at tt and slow_cold now converge; at fast_hot
+       seed 10 and the loops bench still have no operating point (extracted).
+     - fo_mismatch_extremes (open, signoff/pending)
+   * - 24
+     - (16) The first lines of both planted faults and two figures of this review misstated their
+       runs.
+     - minor
+     - The C2 row fault now says that it lowers Q (1.94 to 1.36 at tt) and raises fo (59.3 to
+       68.5 kHz), the cap unit fault that it raises fo by a third (59.3 to 78.6 kHz). The first
+       cut's table below gives 1.21 nA and -60.6 dB at tt, with the slow_cold and fast_hot figures
+       beside them.
+     - faults check; the README's table from signoff's spec/table.md
+   * - 25
+     - (17) The schematics were written by a general writer, so an edit in xschem was lost at the
+       next build.
+     - minor
+     - The writers are gone; the schematics in xschem/ are the source and `make` netlists them.
+     - every row (netlists from xschem/)
+   * - 26
+     - (18) The startup bench timed only the PTAT resistor voltage, not the output.
+     - minor
+     - The startup bench also prints output_t90_us, the time for iout to stay above 90% of its
+       value at the operating point of the same run. With the vbpc kick MKICKC added for the crossings, it is
+       35.5 us at tt, 42.0 us at slow_cold and 30.1 us at fast_hot, and 42.6 us at 2.25 V and 85 C
+       on the slow process (extracted).
+     - output_startup
+
+Findings on the collector change
+--------------------------------
+
+Before it was built, the collector change was written as below and given, with the
+specification, to one reader with no part in it, who hunted faults in it and measured the first
+netlist of the change.
+
+*The change.* ccol moves from three hv NMOS followers MCCOL, whose gates sat on vcasn, to three
+npn13G2 followers QCC (collector on vdda, base on vcas, emitter on ccol). vcas, renamed from vcasn,
+comes from a replica stack fed by a low-drop PMOS mirror MPFM: an npn13G2 diode QCR over the
+eight-instance diode QCAS over RCAS, so that vcas = 2 VBE + Io RCAS and ccol = vcas - VBE =
+VBE + Io RCAS. An npn13G2 VBE is 0.2 to 0.3 V below the hv NMOS VGS with body effect, so ccol
+rises by about that much at the same vcas. RCAS is about 1.58 times longer than before, so that
+ccol sits within about 0.3 V of the bases of Q2, Q3 and Q8 at every corner, and QCC's VCE stays
+below 1.5 V at fast_hot.
+
+The reader's operating points of that first netlist (schematic, code 000):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - slow_cold
+     - fast_hot
+   * - Io
+     - 0.84 uA
+     - 1.33 uA
+   * - vcas
+     - 2.063 V
+     - 2.079 V
+   * - ccol
+     - 1.357 V
+     - 1.495 V
+   * - VDS of MPFM
+     - 0.19 V
+     - 0.67 V
+   * - VCE of QCC
+     - 0.89 V
+     - 1.255 V
+   * - VCE of Q2
+     - 0.42 V
+     - 0.60 V
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and figure after it
+     - Covered by
+   * - 27
+     - The sine bench's probe list missed QCC and QCR, so vce_min_v and vce_max_v could not see
+       them.
+     - serious
+     - The bench probes every npn13G2 of the netlists, and measure.py fails when a listed probe is
+       missing; tests/test_sine_probes.py checks the list against the netlists. Over all 15 probes, vce_min_v is 0.407 V at slow_cold and
+       vce_max_v 1.245 V at fast_hot (extracted).
+     - vce_min, npn_vce
+   * - 28
+     - The change's VBE table was wrong: one npn13G2 at 1 uA has 0.710, 0.665 and 0.574 V, with
+       beta 478, 694 and 940, at slow_cold, tt and fast_hot.
+     - minor
+     - The levels now come from operating points, not from the table: ccol is 1.355, 1.420 and 1.509 V at slow_cold, tt and
+       fast_hot (schematic operating points written by scripts/make_op_guess.py).
+     - vce_min
+   * - 29
+     - At code +3 and slow_cold, Io times RCAS rises by a fifth and MPFM leaves saturation, so
+       supply ripple reaches vcas (about 2.1 nA at iout).
+     - minor
+     - RCAS is split like the PTAT trim string and switched by the same pins, so Io times RCAS
+       holds at every code: MPFM keeps 0.187 V at code 011 against 0.190 V at 000 (slow_cold,
+       whole filter with the extracted core, operating point outside the benches).
+     - ripple_1m at code 000; the trim search bench runs every code
+   * - 30
+     - At codes -3 and -4 and fast_hot, QCC's VCE reaches 1.43 to 1.53 V and its base current
+       reverses.
+     - minor
+     - Same fix: QCC's VCE is 1.224 V at code 100 and 1.240 V at 000 (fast_hot, as row 29).
+     - npn_vce at code 000
+   * - 31
+     - The collector change lowers the resistance that the follower loop's zero sees by 12 to 20%,
+       so the loops must be run again.
+     - minor
+     - Run again: 75.43 degrees at tt and 71.82 at slow_cold
+       (extracted). At fast_hot the loops bench has no operating point in the signoff run; the same
+       bench with ngspice's KLU solver, outside CI, gave 75.30 degrees.
+     - core_loops
+
+Budget of the mismatch
+----------------------
+
+The hand budget of sigma(fo) and sigma(Q) against ac runs at tt with mismatch on that term's
+devices alone (schematic, with Q7 to Q10 and the PTAT pair doubled, before the collector change).
+The sum is the root of the sum of the squares of the terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term
+     - sigma(fo), hand
+     - sigma(fo), run
+     - sigma(Q), hand
+     - sigma(Q), run
+   * - PTAT pair, delta-VBE
+     - 1.28%
+     - 1.25%
+     - about 0
+     - about 0
+   * - PTAT resistor and its mirrors
+     - 0.16%
+     - 0.24%
+     - about 0
+     - about 0
+   * - c, the Q7 to Q10 ratio
+     - 1.80%
+     - 1.96%
+     - 1.80%
+     - 1.96%
+   * - x2 sink
+     - 0.33%
+     - 0.22%
+     - 2.9%
+     - 2.09%
+   * - half source into x1
+     - 0.03%
+     - 0.02%
+     - 0.10%
+     - 0.07%
+   * - core unit sources
+     - 0.29%
+     - 0.20%
+     - 0.52%
+     - 0.42%
+   * - C1 and C2
+     - about 0
+     - about 0
+     - about 0
+     - about 0
+   * - sum
+     - 2.26%
+     - 2.36%
+     - 3.45%
+     - 2.89%
+
+Measured sigma of the whole mismatch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - sigma(fo)
+     - sigma(Q)
+   * - 16 seeds at tt, extracted, signoff run
+     - 2.06%
+     - 2.75%
+   * - 16 seeds at slow_cold, extracted, signoff run
+     - 2.06%
+     - 2.93%
+   * - 15 seeds at fast_hot, extracted, signoff run (seed 10 has no operating point)
+     - 2.10%
+     - 2.44%
+   * - 48 seeds at tt, schematic, before the collector change
+     - 2.37%
+     - 2.42%
+
+The measured sigma(fo) sits near the budget's 2.26%. sigma(Q) runs below the hand budget's 3.45%,
+because the x2 sink's term is smaller in the runs (2.09%) than by hand (2.9%).
+
 Measured against the estimates
 ------------------------------
 
-The figures are schematic results of one whole `signoff run signoff/ilotra.toml` on the five
-blocks with estimated wire loads; the README lists every row.
+The figures are schematic results of one whole `signoff run signoff/ilotra.toml` of the first cut,
+before the changes of `Findings on the first cut`_, on the five blocks with estimated wire loads.
+The README lists every row of the current design, with its core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +408,8 @@ blocks with estimated wire loads; the README lists every row.
      - Schematic result
    * - Output noise, 1 Hz to 200 kHz
      - 1.5 nA rss at fast_hot; core shot 0.97 nA at tt
-     - 1.02 nA at tt, 1.52 nA at fast_hot (whole filter). The core's share was not separated, because
-       the noise budget that splits the sources is not built yet.
+     - 1.21 nA at tt, 1.02 nA at slow_cold, 1.52 nA at fast_hot (whole filter). The core's share was
+       not separated, because the noise budget that splits the sources is not built yet.
    * - VCE of every npn13G2 at fast_hot, during the tone
      - 1.3 V
      - Q1 1.09 V (two VBE), Q6 0.75, Q7 0.55, Q5 0.54, Q4 0.49, Q9 and Q10 0.47, Q8 0.35, Q3 0.30,
@@ -174,7 +419,7 @@ blocks with estimated wire loads; the README lists every row.
      - 16.0 us at tt, 18.0 us at slow_cold, 14.6 us at fast_hot
    * - THD at m = 0.44
      - -41.9 dB
-     - -62.6 dB at tt, -56.5 dB at slow_cold
+     - -60.6 dB at tt, -56.5 dB at slow_cold, -62.6 dB at fast_hot
    * - Ripple, 50 mV at 1 MHz
      - 7 nA at slow_cold
      - 0.71% of full scale at slow_cold (about 6 nA of 0.84 uA)

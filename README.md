@@ -19,34 +19,35 @@ loops and capacitors and cancels to first order.
                   ^                ^   ^                 ^
                   |       Io sources, 2Io sink, vlift    |
  trim[2:0] --> ptat_bias --> bias_sources ---------------+
- (vdig logic)   (PTAT Io)    (cascoded sources, sink, vcasn, lift regulator)
+ (vdig logic)   (PTAT Io)    (cascoded sources, sink, vcas, ccol, lift regulator)
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the schematic netlists
-of the five blocks with the estimated wire loads (no block is drawn yet), at the corners tt
-(2.5 V, 27 C), slow_cold (ss, 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch
-seeds where a row names them. None comes from a model or an extracted layout. The rows marked not
-built yet have no bench, and signoff/pending lists them.
+Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the extracted core
+(lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
+other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
+2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
+None comes from a model. The rows marked not built yet have no bench, and signoff/pending lists
+them with every open row.
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
-| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 49.103 kHz at slow_cold | 49.103 to 73.079 | met, schematic |
-| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 1.9245 at slow_cold | 1.9245 to 1.9575 | met, schematic |
-| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 55.25 kHz at tt sample 10 | 55.25 to 61.805 | met, schematic |
-| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 1.7999 at tt sample 16 | 1.7999 to 2.0514 | met, schematic |
-| Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0238 at tt | 1.0238 | met, schematic |
-| Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0357 at slow_cold | 1.0154 to 1.0357 | met, schematic |
-| THD at m = 0.44, 10 kHz | at most -40 dB | -56.48 dB at slow_cold | -62.607 to -56.48 | met, schematic |
-| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.0907 V at fast_hot | 1.0907 | met, schematic |
-| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.5176 nA at fast_hot | 1.0186 to 1.5176 | met, schematic |
-| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.034928 % of full scale at slow_cold | 0.022953 to 0.034928 | met, schematic |
-| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.70948 % of full scale at slow_cold | 0.40498 to 0.70948 | met, schematic |
-| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 21.846 uA at tt | 21.846 | met, schematic |
-| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 18.045 us at slow_cold | 14.587 to 18.045 | met, schematic |
-| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.1918 dB at slow_cold | -9.9259 to -9.1918 | met, schematic |
-| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 65.86 deg at slow_cold | 65.86 to 69.431 | met, schematic |
+| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.861 kHz at slow_cold | 48.861 to 72.654 | met, extracted core |
+| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0219 at slow_cold | 2.0219 to 2.0567 | met, extracted core |
+| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 56.454 kHz at tt sample 13 | 56.454 to 61.327 | met, extracted core |
+| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 2.2232 at tt sample 15 | 1.9956 to 2.2232 | met, extracted core |
+| Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0247 at tt | 1.0247 | met, extracted core |
+| Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0368 at slow_cold | 1.0159 to 1.0368 | met, extracted core |
+| THD at m = 0.44, 10 kHz | at most -40 dB | -57.501 dB at slow_cold | -62.591 to -57.501 | met, extracted core |
+| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2448 V at fast_hot | 1.2448 | met, extracted core |
+| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.5119 nA at fast_hot | 1.0157 to 1.5119 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.015552 % of full scale at slow_cold | 0.01327 to 0.015552 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.84505 % of full scale at slow_cold | 0.48054 to 0.84505 | met, extracted core |
+| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.806 uA at tt | 22.806 | met, extracted core |
+| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8159 us at slow_cold | 8.6611 to 9.8159 | met, extracted core |
+| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.017 dB at slow_cold | -9.7163 to -9.017 | met, extracted core |
+| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 71.82 deg at slow_cold (75.43 at tt) | fast_hot has no value | open: no operating point at fast_hot, extracted core |
 | SystemVerilog model fo against the transistors at the same corner | at most 5 % | not built yet | | |
 | Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | not built yet | | |
 | Failures of the self-checking trim logic bench and reset test | at most 0 | not built yet | | |
@@ -54,10 +55,23 @@ built yet have no bench, and signoff/pending lists them.
 | Routing and antenna violations of the trim logic | at most 0 | not built yet | | |
 | SNR at m = 0.44, noise budget | at least 50 dB | not built yet (stretch row) | | |
 | fo error from 61 kHz after trim at the best code | at most 10 % | not built yet (stretch row) | | |
-| Cutoff frequency fo over fixed-seed mismatch at fast_hot | at least 45, at most 80 kHz | 76.0 kHz (15 of 16 seeds) | 68.0 to 76.0 | open: seed 15 fails its operating point, schematic |
-| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -56.478 dB at slow_cold vcm=0.85 | -62.675 to -56.478 | met, schematic |
-| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.034932 % of full scale at slow_cold vcm=0.85 | 0.022952 to 0.034932 | met, schematic |
-| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.70951 % of full scale at slow_cold vcm=0.85 | 0.40496 to 0.70951 | met, schematic |
+| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
+| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.971 at slow_cold | 1.971 to 2.213 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
+| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.75 kHz at slow_cold | 45.75 to 77.17 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
+| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.849 at slow_cold | 1.849 to 2.209 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
+| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.40731 V at slow_cold | 0.40731 to 0.48794 | met, extracted core |
+| THD at m = 1, 10 kHz | at most -40 dB | -35.276 dB at slow_cold | -42.54 to -35.276 | missed, stretch row, extracted core |
+| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 42.015 us at slow_cold | 30.093 to 42.015 | met, extracted core |
+| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.62 us at slow_cold temp=85 vdd=2.25 | 31.528 to 42.62 | met, extracted core |
+| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -57.498 dB at slow_cold vcm=0.85 | -62.822 to -57.498 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.015554 % of full scale at slow_cold vcm=0.85 | 0.013271 to 0.015554 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.84508 % of full scale at slow_cold vcm=0.85 | 0.48052 to 0.84508 | met, extracted core |
+
+The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS match, and core_q
+(Q of the extracted core fed by bench sources at Io = 1 uA, at least 1.7, at most 2.4) 1.9429 at
+tt, 1.9266 at slow_cold and 1.9513 at fast_hot; its planted layout fault is caught by LVS. The
+planted circuit faults of signoff/ilotra.toml are caught too: one C2 row short gives Q 1.42 at tt,
+and 56 um capacitor units give fo 95.8 kHz at fast_hot (extracted).
 
 ## Ports
 
@@ -70,31 +84,59 @@ built yet have no bench, and signoff/pending lists them.
 | trim2..trim0 | input | Io trim code at vdig levels (1.2 V), two's complement, 000 nominal |
 
 Pins that are low, or a vdig that is absent or late, give the nominal code, so the bias never waits
-for the logic. At full scale (m = 1) the input stage keeps its THD within its share only for a common
-mode of 0.80 to 0.85 V at every corner; at m = 0.44 the whole 0.6 to 0.85 V range holds.
+for the logic. At m = 0.44 the THD row holds over the whole 0.6 to 0.85 V common-mode range. At
+full scale (m = 1, common mode 0.75 V) THD is -35.3 dB at slow_cold, -38.9 dB at tt and -42.5 dB
+at fast_hot, against the stretch row's -40 dB (extracted core).
 
 ## Blocks
 
 | Block | Source | Function |
 |---|---|---|
-| lpf_core | xschem/lpf_core.sch | Q1 to Q10 (168 npn13G2 instances), C1 and C2 as 16 units of 6.25 pF each, 1.35 pF follower compensation |
+| lpf_core | xschem/lpf_core.sch, layout/lpf_core.tcl | Q1 to Q10 (312 npn13G2 instances), C1 and C2 as 16 units of 6.25 pF each, 1.35 pF follower compensation; drawn and extracted |
 | vi_input | xschem/vi_input.sch | degenerated PMOS pair, 1 uA split tails, 1 Mohm rppd, output Iin sunk at node a |
-| ptat_bias | xschem/ptat_bias.sch | npn13G2 delta-VBE cell of 8 and 64 instances, trimmed rppd, start-up, vbp and vbpc gate lines |
-| bias_sources | xschem/bias_sources.sch | PMOS unit sources into the core, 2 Io sink at x2, vbn, vcasn, collector cascode, lift regulator |
+| ptat_bias | xschem/ptat_bias.sch | npn13G2 delta-VBE cell of 16 and 128 instances, trimmed rppd, start-up kick on vbp and vbpc, vbp and vbpc gate lines |
+| bias_sources | xschem/bias_sources.sch | PMOS unit sources into the core, 2 Io sink at x2, vbn, vcas from a replica stack trimmed with Io, npn13G2 collector followers onto ccol, lift regulator |
 | out_mirror | xschem/out_mirror.sch | collector cascode of Q6 and a cascoded 1:1 PMOS mirror to iout |
 | ilotra_lpf | spice/ilotra_lpf.spice | hand-written top level; ilotra_lpf_open exposes the three loop-break pairs for the stability benches |
 
 Each leaf is an xschem schematic in xschem/, the source that you edit, with the reason for each
-size beside its device. `make` netlists the leaves into build/. spice/wire_loads.spice holds the estimated load of each
-inter-block net, and spice/op_guess.spice gives ngspice operating-point guesses.
+size beside its device. `make` netlists the leaves into build/. spice/wire_loads.spice holds the
+estimated load of each inter-block net outside the core, and spice/op_guess.spice, written by
+scripts/make_op_guess.py from a start-up transient at each corner, gives ngspice operating-point
+guesses.
+
+## Layout
+
+lpf_core is drawn by layout/lpf_core.tcl, a Magic Tcl script that places the kit's npn13G2 and
+cap_cmim cells and wires them; `make layout` writes build/lpf_core.gds. The core is 562.2 um by
+465.6 um.
+
+| Part | Arrangement |
+|---|---|
+| Q7 to Q10 | one array of 32-instance units in mirrored columns, common centroid, with a dummy column at each side |
+| Q1 to Q6 | common-centroid groups beside the array |
+| C1 and C2 | 8 by 4 checkerboard of 64.5 um cap_cmim units, 16 a capacitor, ringed by 10 um dummy strips on vlift |
+| substrate ties | rows after every fourth row of the array, so every N+ area outside a well lies within 20 um of a tie |
+
+`make` extracts the drawn core with its capacitance through `signoff extract` into
+build/lpf_core.extracted.spice, removing the 36 dummy npn13G2 whose terminals are all on vssa and
+setting selft=0 on the others as the schematic does. Every row of signoff/ilotra.toml simulates
+that netlist in place of the core's schematic. signoff/lpf_core.toml signs the core off on its own:
+DRC, LVS, extraction, the row core_q from benches/core.sp (the core fed by bench sources at
+Io = 1 uA), and a planted layout fault, one C2 unit's top plate left off x2, that LVS must catch.
+`make rules` runs scripts/check_rules.py on the GDS, which measures the latch-up rule LU.b and the
+wide-metal spacing rules and exits non-zero on a violation. doc/lpf_core.png is the picture
+(`make picture`).
+
+![lpf_core layout](doc/lpf_core.png)
 
 ## Tools
 
 You need:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
   signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-- ngspice 45, xschem, and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3 with numpy and pytest, and make.
+- ngspice 45, xschem, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `PDK_ROOT`.
+- Python 3 with numpy and pytest, a Python with the klayout module in `PYTHON_EXE`, and make.
 
 ## Running
 
@@ -113,18 +155,29 @@ make test
 
 While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one bench at one corner.
 
+| Target | What it does |
+|---|---|
+| `make` | netlists the leaves, draws and extracts lpf_core, writes the operating-point guesses |
+| `make layout` | draws build/lpf_core.gds |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
+| `make picture` | redraws doc/lpf_core.png |
+| `make typical` | runs every bench once at tt |
+| `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
+| `make test` | the tests that CI runs |
+
 ## Benches
 
 | Bench | Figures | Method |
 |---|---|---|
 | ac | fo_khz, q | AC from vid to iout; fo where the phase is -90 degrees, Q = abs(H(fo))/abs(H(0)) |
-| sine | gain_10k, thd_db, vce_max_v | 10 kHz at m = 0.44, m set at Iin from a DC transfer in the same run, five settled periods, VCE of the core's npn13G2 |
+| sine | gain_10k, thd_db, vce_min_v, vce_max_v | 10 kHz at m = 0.44 (m = 1 for the full-scale row), m set at Iin from a DC transfer in the same run, five settled periods, smallest and largest VCE of every npn13G2 |
 | noise | noise_na | .noise of the load current, 1 Hz to 200 kHz |
 | ripple | ripple_10k_pct, ripple_1m_pct | 50 mV tone on the supply at 10 kHz and at 1 MHz |
 | idle | idd_ua | supply current from a transient at vid = 0 |
-| startup | t90_us | supply ramp 0 to VDD in 10 us from every node at zero, vdig 20 us later; time for the PTAT resistor voltage to stay above 90% of its value at the live operating point |
+| startup | t90_us, output_t90_us | supply ramp 0 to VDD in 10 us from every node at zero, vdig 20 us later; time for the PTAT resistor voltage, and for iout, to stay above 90% of their values at the live operating point |
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
+| core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
 
 Every bench feeds the inputs through 1 kohm per pin and the supply through 10 ohm, drives the trim
 pins from register outputs at code 000, and loads iout with the next stage: 1 kohm into 100 kohm to
@@ -134,9 +187,12 @@ checks it on signals with known answers.
 ## Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The behavioural model, the noise budget, the trim logic and its flow, and the layout of lpf_core
-are not built yet. One of the 16 mismatch seeds at fast_hot stops ngspice's operating point, so
-that row stays open with the figures of the other 15.
+The behavioural model, the noise budget, the trim logic and its flow are not built yet. At fast_hot
+ngspice finds no operating point for one of the 16 mismatch seeds and for the loops bench, so
+those rows stay open with the figures of the other runs; doc/design_notes.rst records the attempts.
+THD at full scale (a stretch row) misses -40 dB at slow_cold and tt. `make crossings` found no
+operating point at ss, 2.75 V and 0 C in its last run (doc/crossings.rst).
 
-doc/design_review.rst holds the review of the plan with the test that covers each finding, and
-doc/design_notes.rst the failures met while the circuit was built.
+doc/design_review.rst holds the review of the plan and of the first cut, with the test that
+covers each finding and the mismatch budget; doc/design_notes.rst holds the failures met while the
+circuit was built, and doc/crossings.rst the figures of the crossings.
