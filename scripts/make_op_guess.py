@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,29 +100,28 @@ def guesses(values):
     return found
 
 
+def run_transient(top, init, models, corner, common_mode):
+    """Run one start-up transient and return its final point."""
+    folder = Path(top) / f"{corner[0]}_{common_mode}"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "guess.sp").write_text(deck(models, corner, common_mode))
+    print(f"running the start-up transient at {corner[0]}, common mode {common_mode} V", flush=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    run = subprocess.run(["ngspice", "-b", "guess.sp"], cwd=folder, env=environment, timeout=1200,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if run.returncode != 0 or not (folder / "final.raw").exists():
+        sys.stderr.write(run.stdout[-3000:])
+        raise SystemExit(f"the start-up transient failed in {folder.name}")
+    return guesses(last_point(folder / "final.raw"))
+
+
 def run_transients(top, init, models):
     """Run every start-up transient, PARALLEL at a time; return the final point of each."""
-    waiting = [(corner, common_mode) for corner in CORNERS for common_mode, _ in COMMON_MODES]
-    running, finals = [], {}
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            corner, common_mode = waiting.pop(0)
-            folder = Path(top) / f"{corner[0]}_{common_mode}"
-            folder.mkdir()
-            (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-            (folder / "guess.sp").write_text(deck(models, corner, common_mode))
-            print(f"running the start-up transient at {corner[0]}, common mode {common_mode} V", flush=True)
-            environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-            process = subprocess.Popen(["ngspice", "-b", "guess.sp"], cwd=folder, env=environment,
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            running.append((corner, common_mode, folder, process))
-        corner, common_mode, folder, process = running.pop(0)
-        output, _ = process.communicate(timeout=1200)
-        if process.returncode != 0 or not (folder / "final.raw").exists():
-            sys.stderr.write(output[-3000:])
-            raise SystemExit(f"the start-up transient failed in {folder.name}")
-        finals[(corner[0], common_mode)] = guesses(last_point(folder / "final.raw"))
-    return finals
+    jobs = [(corner, common_mode) for corner in CORNERS for common_mode, _ in COMMON_MODES]
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        points = pool.map(lambda job: run_transient(top, init, models, *job), jobs)
+        return {(corner[0], common_mode): point for (corner, common_mode), point in zip(jobs, points)}
 
 
 def main():
