@@ -81,7 +81,10 @@ def run_ngspice(folder, name, deck, outputs):
 
 def read_raw(path):
     """Vectors of an ASCII ngspice raw file, by lower-case name"""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
     try:
         complex_data = any(line.startswith("Flags:") and "complex" in line for line in lines)
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -258,6 +261,18 @@ def spectrum(folder, name):
     return pick(data, "frequency", path).real, pick(data, "onoise_spectrum", path).real ** 2
 
 
+def write_fitted_sources(path, corner, sources):
+    """White level at 20 kHz, flicker corner from 10 Hz and port weights at 1 kHz, as TOML"""
+    lines = [f"# Block sources fitted from the budget bench at {corner}"]
+    for source in sources:
+        white = float(source.density_at(np.array([20e3]))[0])
+        corner_hz = max(0.0, 10.0 * (float(source.density_at(np.array([10.0]))[0]) / white - 1))
+        ports = ", ".join(f"{port} = {source.weight_at(port, np.array([1e3]))[0].real:.4g}" for port in source.weights)
+        lines += ["", "[[source]]", f'name = "{source.name}"', f'block = "{source.block}"', f"ports = {{ {ports} }}",
+                  f"white = {white:.4g}", f"corner_hz = {corner_hz:.4g}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -334,6 +349,8 @@ def main():
     td_worst, _ = nb.compare_time_domain(core, io, parameters["signal"]["m"], parameters["signal"]["tone_hz"],
                                          2e3, parameters["band"]["high_hz"], seed=1)
 
+    write_fitted_sources(folder / "sources.toml", corner, sources)
+
     # Spectra for the datasheet plot
     with open(folder / "budget_psd.txt", "w") as out:
         out.write(f"# {corner}: frequency_hz, .noise of the whole filter and the budget estimate at m = 0, A^2/Hz\n")
@@ -347,7 +364,7 @@ def main():
     print(f"capacitance_pf = {capacitance * 1e12:.5g}")
     print(f"spice_na = {spice_total * 1e9:.5g}")
     print(f"budget_na = {budget_total * 1e9:.5g}")
-    print(f"spice_error_db = {abs(20 * math.log10(budget_total / spice_total)):.4g}")
+    print(f"spice_error_db = {nb.error_db(budget_total, spice_total):.4g}")
     print(f"budget_loaded_na = {loaded_total * 1e9:.5g}")
     print(f"snr_db = {20 * math.log10(loaded.signal_rms() / loaded_total):.4g}")
     print(f"cross_term_db = {quiet.cross_term_db(band):.4g}")

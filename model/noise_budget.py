@@ -304,7 +304,7 @@ def simulate_time_domain(core, idc, m, tone_hz, samples_per_period, periods, seg
             numerator, denominator = signal.ss2tf(ad, bd, c_matrix[state_out:state_out + 1], np.zeros((1, 2)), input=state_in)
             filters[state_in, state_out] = (numerator[0], denominator)
 
-    def run(state_in, state_out, drive, initial=None):
+    def run(state_in, state_out, drive):
         numerator, denominator = filters[state_in, state_out]
         return signal.lfilter(numerator, denominator, drive)
 
@@ -340,6 +340,16 @@ def compare_time_domain(core, idc, m, tone_hz, low_hz, high_hz, seed=1, samples_
         periods = int(math.ceil(400 * segment / samples_per_period))
     frequency, simulated = simulate_time_domain(core, idc, m, tone_hz, samples_per_period, periods, segment, seed)
     budget = Budget(core, idc, m, tone_hz)
+    inside = (frequency >= low_hz) & (frequency <= high_hz)
+    return worst_band_deviation(frequency[inside], budget.psd(frequency[inside]), simulated[inside],
+                                low_hz, high_hz, bands_per_decade)
+
+
+def worst_band_deviation(frequency, modelled, measured, low_hz, high_hz, bands_per_decade=10):
+    """Largest absolute dB difference of band means, and each band's centre, means and difference"""
+    frequency, modelled, measured = (np.asarray(values, dtype=float) for values in (frequency, modelled, measured))
+    if not (frequency.shape == modelled.shape == measured.shape):
+        raise BudgetError("frequency, modelled and measured PSDs differ in length")
     edges = np.geomspace(low_hz, high_hz, int(round(math.log10(high_hz / low_hz) * bands_per_decade)) + 1)
     worst = 0.0
     rows = []
@@ -347,14 +357,22 @@ def compare_time_domain(core, idc, m, tone_hz, low_hz, high_hz, seed=1, samples_
         inside = (frequency >= low) & (frequency < high)
         if not inside.any():
             continue
-        modelled = budget.psd(frequency[inside]).mean()
-        measured = simulated[inside].mean()
-        deviation = 10 * math.log10(modelled / measured)
-        rows.append((math.sqrt(low * high), modelled, measured, deviation))
+        model_mean, measured_mean = modelled[inside].mean(), measured[inside].mean()
+        if not (model_mean > 0 and measured_mean > 0):
+            raise BudgetError(f"a PSD is not positive in the band at {low:.4g} Hz")
+        deviation = 10 * math.log10(model_mean / measured_mean)
+        rows.append((math.sqrt(low * high), model_mean, measured_mean, deviation))
         worst = max(worst, abs(deviation))
     if not rows:
-        raise BudgetError("no simulated frequency falls in the band")
+        raise BudgetError("no frequency falls in the band")
     return worst, rows
+
+
+def error_db(estimate, reference):
+    """Absolute difference of two rms values, in dB"""
+    if not (estimate > 0 and reference > 0) or not (math.isfinite(estimate) and math.isfinite(reference)):
+        raise BudgetError(f"noise figures must be positive and finite, got {estimate} and {reference}")
+    return abs(20 * math.log10(estimate / reference))
 
 
 # Parameter file

@@ -1,0 +1,2 @@
+[core
+a = 0.5
