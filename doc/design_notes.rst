@@ -270,3 +270,51 @@ the core's schematic, stopped the rows with an error: the extraction no longer m
 schematic, so no row could fail on its figure. Each slip is now made in both the schematic and
 layout/lpf_core.tcl, as a designer who sized the array wrong would make it, and the fault's build
 draws and extracts the core again.
+
+Budget decks without the fixture's root
+---------------------------------------
+The first budget bench run stopped in its whole-filter deck: benches/fixture.spice reaches the top
+level through $ROOT, which signoff sets for its own deck runs and not for a command bench's
+ngspice. benches/budget.py now passes ROOT, the project's folder, to every ngspice it starts.
+
+Floating nets in the capacitor-only run
+---------------------------------------
+The run of the core's capacitors alone had no operating point ("singular matrix, check node c4"),
+because the extracted coupling capacitors from x1 and x2 reach c4 and m9, which touch no other
+device in that deck. The deck now sets rshunt to 1e15 ohm, a conductance far below the 0.6 uS of
+100 pF at the 1 kHz of the measurement.
+
+Per-device noise of the whole filter
+------------------------------------
+The budget's split was meant to be checked against ngspice's own split, from the integrated
+contribution of each noise generator that .noise writes when it is given points per summary. Those
+contributions did not add up to onoise_total (their sum was about 0.07 V against 1.14 nV at tt), so
+they were left out. The bench takes each block's noise from that block run alone instead.
+
+Raising the SNR from outside the core
+-------------------------------------
+The stretch row asks for 50 dB at m = 0.44 from the budget. The budget bench at tt
+(`signoff sim signoff/ilotra.toml budget --corner tt`, extracted core) gives 1.283 nA at m = 0.44 and 10 kHz, for 47.90 dB against an output tone of 318.5 nA rms.
+The split at m = 0 puts 0.966 nA in the core's shot noise and 0.597 nA in bias_sources, 0.317 nA
+in vi_input, 0.289 nA in ptat_bias (through vbp) and 0.210 nA in out_mirror. The largest single
+source outside the core is the 2 Io sink at x2 (0.416 nA), whose white level of 8.4e-25 A^2/Hz is
+2.6 times 2 q Io. The next are the source into h (0.318 nA, which enters state 1 with a weight of
+2c = 3) and the input stage (0.317 nA).
+
+The gains below are taken from that split, as the total with one source removed.
+
+=====================================  ==============
+Change                                 SNR gain at tt
+=====================================  ==============
+x2 sink silent                         0.53 dB
+source into h silent                   0.30 dB
+vi_input silent                        0.30 dB
+every block outside the core silent    2.1 dB
+=====================================  ==============
+
+The sink has 0.3 V at slow_cold for its NMOS and 0.1 V of degeneration, so its noise can't be
+halved in bias_sources without the headroom that the core needs. Even a silent sink gives less
+than the 1 dB that a change in one leaf must be worth, and with every other block silent the
+core's own shot noise (1.008 nA at m = 0.44) still leaves 49.996 dB. The row can only be reached
+through the core, where the SNR rises as C and Io grow together at a fixed fo (3 dB for twice the
+capacitor area and core current). No circuit was changed, and the row stays in signoff/pending.

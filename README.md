@@ -49,11 +49,11 @@ them with every open row.
 | Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.017 dB at slow_cold | -9.7163 to -9.017 | met, extracted core |
 | Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 71.82 deg at slow_cold (75.43 at tt) | fast_hot has no value | open: no operating point at fast_hot, extracted core |
 | SystemVerilog model fo against the transistors at the same corner | at most 5 % | not built yet | | |
-| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | not built yet | | |
+| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | not in the last whole run; see Noise budget | | |
 | Failures of the self-checking trim logic bench and reset test | at most 0 | not built yet | | |
 | Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | not built yet | | |
 | Routing and antenna violations of the trim logic | at most 0 | not built yet | | |
-| SNR at m = 0.44, noise budget | at least 50 dB | not built yet (stretch row) | | |
+| SNR at m = 0.44, noise budget | at least 50 dB | not in the last whole run (stretch row); see Noise budget | | |
 | fo error from 61 kHz after trim at the best code | at most 10 % | not built yet (stretch row) | | |
 | Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
 | Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.971 at slow_cold | 1.971 to 2.213 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
@@ -136,7 +136,7 @@ You need:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is
   signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45, xschem, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3 with numpy and pytest, a Python with the klayout module in `PYTHON_EXE`, and make.
+- Python 3 with numpy, scipy and pytest, a Python with the klayout module in `PYTHON_EXE`, and make.
 
 ## Running
 
@@ -178,16 +178,64 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
+| budget | spice_error_db, snr_db, cross_term_db, td_match_db, split and source figures | command bench benches/budget.py: the noise budget at the corner's Io, UT and C against .noise of the whole filter |
 
 Every bench feeds the inputs through 1 kohm per pin and the supply through 10 ohm, drives the trim
 pins from register outputs at code 000, and loads iout with the next stage: 1 kohm into 100 kohm to
 1.0 V, with 2 pF. benches/measure.py turns what the decks write into figures; tests/test_measure.py
 checks it on signals with known answers.
 
+## Noise budget
+
+model/noise_budget.py is the noise budget, an estimate from the core's current-mode state space
+(a = 0.5, b = 1, c = 1.5) after *Noise analysis of higher-order translinear filters*, sections IV
+and V. The shot noise of Q1 to Q10 reaches the states through the columns of G(t), and i4 of Q4,
+which feeds both states, gets the cross-correlation term of that paper's eqn (11). Under
+Iin = IDC (1 + m sin wt) the budget averages the output PSD over the tone's period. The other
+blocks are stationary sources at the core's ports (b, x1, h, b5, the x2 sink, Iin and the output),
+each carried by its own column of G(t). PTAT noise enters through vbp at every port at once, and
+vlift, which the state space cancels, through the filter's own transfer from a current into vlift.
+
+model/budget_parameters.toml holds a, b, c, Io, UT, C, m, the tone and the band, and the block
+sources fitted from the budget bench at tt. The command line reads it:
+
+```
+python3 model/noise_budget.py density --io 1e-6 --ut 0.02585 --capacitance 100e-12
+python3 model/noise_budget.py psd --m 0.44 --output psd.txt
+python3 model/noise_budget.py report
+```
+
+`density` prints output_density_a_rthz at m = 0 and fo/100. The budget bench
+(`signoff sim signoff/ilotra.toml budget --corner tt`) takes Io from the filter's operating point,
+UT = k T / q, C from a run of the core's capacitors alone, and each block's noise from a .noise run
+of that block alone at the filter's operating point. It compares the budget at m = 0 with .noise
+of the whole filter and writes budget_psd.txt (both spectra) in its run folder.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Io, C | 0.9997 uA, 100.82 pF | 0.8278 uA, 110.80 pF | 1.3285 uA, 90.86 pF |
+| .noise, whole filter | 1.2068 nA | 1.0157 nA | 1.5119 nA |
+| Budget at m = 0 (estimate) | 1.2315 nA | 1.0371 nA | 1.5473 nA |
+| spice_error_db (row budget_noise, at most 2 dB) | 0.176 | 0.181 | 0.201 |
+| Core shot noise (estimate) | 0.966 nA | 0.812 nA | 1.219 nA |
+| bias_sources, vi_input, ptat_bias, out_mirror (estimate) | 0.597, 0.317, 0.289, 0.210 nA | 0.500, 0.265, 0.244, 0.192 nA | 0.750, 0.400, 0.358, 0.241 nA |
+| i4 cross term at m = 0, 1 Hz to 200 kHz | 2.53 dB | 2.51 dB | 2.55 dB |
+| Time-domain match at m = 0.44, worst 1/10-decade band, 2 to 200 kHz | 0.13 dB | 0.13 dB | 0.13 dB |
+| snr_db at m = 0.44, 10 kHz (stretch row, at least 50 dB at tt) | 47.90 | 47.84 | 48.32 |
+
+Each column is one `signoff sim` run of the budget bench on the extracted core and the schematic
+blocks. The SNR row is out of reach without a change to the core, because the core's shot noise
+alone leaves 50.00 dB at tt (doc/design_notes.rst). tests/test_noise_budget.py checks the averaged
+PSD against a seeded time-domain run of the same equations (within 1 dB from 2 to 200 kHz, for
+both coefficient sets) and against the paper's example: at m = 0.44 and a tone at fo, dropping the
+cross term overstates the i4 power by 6.7 dB and its low-frequency PSD by 9.7 dB, where the paper
+gives nearly 7 dB and 10 dB. Over all frequencies the cross term at m = 0 is 7.63 dB for the
+paper's set and 2.43 dB for Ilotra's, and within 1 Hz to 200 kHz 7.94 and 2.53 dB.
+
 ## Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The behavioural model, the noise budget, the trim logic and its flow are not built yet. At fast_hot
+The behavioural model, the trim logic and its flow are not built yet. The SNR stretch row misses 50 dB (see Noise budget). At fast_hot
 ngspice finds no operating point for one of the 16 mismatch seeds and for the loops bench, so
 those rows stay open with the figures of the other runs; doc/design_notes.rst records the attempts.
 THD at full scale (a stretch row) misses -40 dB at slow_cold and tt. `make crossings` found no
