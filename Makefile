@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CELLS := lpf_core vi_input ptat_bias bias_sources out_mirror
 NETLISTS := $(CELLS:%=build/%.spice)
 
-BENCHES := ac sine noise ripple idle startup ptat_loop loops
+BENCHES := ac sine noise ripple idle startup ptat_loop loops budget
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists layout rules picture typical crossings test signoff unit clean
