@@ -1,0 +1,41 @@
+// Model against the transistors at tt
+
+`timescale 1ns / 1ps
+
+module tb_model_tt;
+
+  // Sign-off run at tt on the extracted core (ac bench)
+  localparam real TRANSISTOR_FO = 59.09e3;
+  localparam real TRANSISTOR_Q  = 2.043;
+
+  // Tolerances: the model_fo row's 5% on fo, and 5% on Q
+  localparam real FO_TOLERANCE = 0.05;
+  localparam real Q_TOLERANCE  = 0.05;
+
+  real iin = 1e-6;
+  real iout;
+  real fo, q;
+  int failures = 0;
+
+  ilotra_lpf_model dut (.iin(iin), .supply_ripple(0.0), .trim(3'b000), .iout(iout));
+
+  `include "step_ringing.svh"
+
+  initial begin
+    $display("tb_model_tt: step response of the model at its tt parameters");
+    measure_ringing(1e-6, 0.2e-6, fo, q);
+    $display("tb_model_tt: fo %.3f kHz against %.3f, Q %.4f against %.3f", fo / 1e3, TRANSISTOR_FO / 1e3, q,
+             TRANSISTOR_Q);
+    if ($abs(fo / TRANSISTOR_FO - 1.0) > FO_TOLERANCE) begin
+      $display("FAIL: fo %.3f kHz is more than %.0f%% from the transistors", fo / 1e3, 100 * FO_TOLERANCE);
+      failures++;
+    end
+    if ($abs(q / TRANSISTOR_Q - 1.0) > Q_TOLERANCE) begin
+      $display("FAIL: Q %.4f is more than %.0f%% from the transistors", q, 100 * Q_TOLERANCE);
+      failures++;
+    end
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
