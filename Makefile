@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout rules picture typical crossings test signoff unit clean
+.PHONY: all netlists layout rules picture typical crossings test signoff unit flow clean
 
 all: netlists layout build/lpf_core.extracted.spice spice/op_guess.spice
 
@@ -72,6 +72,10 @@ crossings: all
 # Write the operating-point guesses from a start-up transient at each corner
 spice/op_guess.spice: $(NETLISTS) scripts/make_op_guess.py benches/fixture.spice spice/ilotra_lpf.spice spice/wire_loads.spice
 	python3 scripts/make_op_guess.py
+
+# Place and route the trim register and time it at slow and fast
+flow:
+	python3 benches/flow.py
 
 unit:
 	python3 -m pytest -q tests
