@@ -52,7 +52,7 @@ def run_bench(root, folder, name, sources):
 
 def main():
     root = Path.cwd()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     total = 0
     try:

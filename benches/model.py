@@ -330,7 +330,7 @@ def run_transistor_ac(folder, header, netlist, root):
 def main():
     root = Path.cwd()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

@@ -270,3 +270,34 @@ the core's schematic, stopped the rows with an error: the extraction no longer m
 schematic, so no row could fail on its figure. Each slip is now made in both the schematic and
 layout/lpf_core.tcl, as a designer who sized the array wrong would make it, and the fault's build
 draws and extracts the core again.
+
+Model bench decks without the project's root
+--------------------------------------------
+The model bench composes its decks from benches/ac.sp and its own decks, and benches/fixture.spice
+includes the top level through $ROOT. In a command bench signoff does not expand it, so ngspice
+stopped with "Cannot read environmental variable ROOT". The bench now runs ngspice with ROOT set to
+the project's root, the folder it starts in, so a fault's copy reads its own files.
+
+Model parameters read as NaN
+----------------------------
+The first model run gave a record of NaN. The plusargs were written with Python's repr of numpy
+values ("np.float64(1.00176e-06)"), which Icarus refuses with only a warning and leaves the value
+unset. Every plusarg is now formatted as a plain number, and the record reader fails on any value
+that is not finite.
+
+Device currents behind bracketed names
+--------------------------------------
+The schematic netlists name arrayed devices XQ2[0] and so on, and ngspice's @device[ic] syntax cannot
+address a name with brackets. Io is read instead from XMN2, the Q2 collector cascode, whose name
+has none, and the core's state currents come from an operating point written with savecurrents to
+an ASCII raw file, where every device current is listed under its full name.
+
+Core alone below the formula
+----------------------------
+With ideal 1 uA sources the extracted core gives fo 58.62 kHz at tt (the core bench's deck, run
+outside signoff), 4.7% below Io/(2 pi C UT) with UT = kT/q. The npn13G2 emission coefficient is
+1.018, and delta-VBE/ln 8 of the PTAT pair (26.41 mV at tt against 25.87 mV for kT/q) carries it
+into the model. The state currents of Q3 and Q4 at DC (0.9866 and 1.000 uA) give the model a further
+0.67% at tt. The rest of the core's shortfall, about 2.7%, was not traced to a device. The whole
+filter runs 0.6% above the core alone scaled to its Io, and against it the model's fo lies within
+0.72% at every corner (model bench, signoff sim, extracted core), so no further term was added.

@@ -12,12 +12,18 @@ module tb_model_tt;
   localparam real FO_TOLERANCE = 0.05;
   localparam real Q_TOLERANCE  = 0.05;
 
+  // White output noise of 1 pA/rtHz over the 250 MHz band of a 2 ns step: 15.8 nA rms
+  localparam real NOISE_DENSITY = 1e-12;
+  localparam real NOISE_RMS     = 15.81e-9;
+
   real iin = 1e-6;
-  real iout;
+  real iout, iout_noisy;
   real fo, q;
+  real sum_square;
   int failures = 0;
 
   ilotra_lpf_model dut (.iin(iin), .supply_ripple(0.0), .trim(3'b000), .iout(iout));
+  ilotra_lpf_model #(.SEED(7)) noisy (.iin(1e-6), .supply_ripple(0.0), .trim(3'b000), .iout(iout_noisy));
 
   `include "step_ringing.svh"
 
@@ -34,6 +40,22 @@ module tb_model_tt;
       $display("FAIL: Q %.4f is more than %.0f%% from the transistors", q, 100 * Q_TOLERANCE);
       failures++;
     end
+
+    // Check the noise of a second model against its density
+    $display("tb_model_tt: output noise at %.1f pA/rtHz", NOISE_DENSITY * 1e12);
+    noisy.noise_density = NOISE_DENSITY;
+    #1000;
+    sum_square = 0.0;
+    repeat (20000) begin
+      #2;
+      sum_square += (iout_noisy - 1e-6) ** 2;
+    end
+    $display("tb_model_tt: noise %.2f nA rms against %.2f", $sqrt(sum_square / 20000) * 1e9, NOISE_RMS * 1e9);
+    if ($abs($sqrt(sum_square / 20000) / NOISE_RMS - 1.0) > 0.05) begin
+      $display("FAIL: model noise is more than 5%% from its density");
+      failures++;
+    end
+
     $display("failures = %0d", failures);
     $finish;
   end

@@ -48,11 +48,11 @@ them with every open row.
 | Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8159 us at slow_cold | 8.6611 to 9.8159 | met, extracted core |
 | Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.017 dB at slow_cold | -9.7163 to -9.017 | met, extracted core |
 | Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 71.82 deg at slow_cold (75.43 at tt) | fast_hot has no value | open: no operating point at fast_hot, extracted core |
-| SystemVerilog model fo against the transistors at the same corner | at most 5 % | not built yet | | |
+| SystemVerilog model fo against the transistors at the same corner | at most 5 % | built, not yet in a whole run (see Model and trim logic) | | |
 | Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | not built yet | | |
-| Failures of the self-checking trim logic bench and reset test | at most 0 | not built yet | | |
-| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | not built yet | | |
-| Routing and antenna violations of the trim logic | at most 0 | not built yet | | |
+| Failures of the self-checking trim logic bench and reset test | at most 0 | built, not yet in a whole run (see Model and trim logic) | | |
+| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | built, not yet in a whole run (see Model and trim logic) | | |
+| Routing and antenna violations of the trim logic | at most 0 | built, not yet in a whole run (see Model and trim logic) | | |
 | SNR at m = 0.44, noise budget | at least 50 dB | not built yet (stretch row) | | |
 | fo error from 61 kHz after trim at the best code | at most 10 % | not built yet (stretch row) | | |
 | Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
@@ -72,6 +72,59 @@ The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS mat
 tt, 1.9266 at slow_cold and 1.9513 at fast_hot; its planted layout fault is caught by LVS. The
 planted circuit faults of signoff/ilotra.toml are caught too: one C2 row short gives Q 1.42 at tt,
 and 56 um capacitor units give fo 95.8 kHz at fast_hot (extracted).
+
+## Model and trim logic
+
+model/ilotra_lpf_model.sv is a real-number SystemVerilog model of the filter for Icarus. It
+integrates the core's state space at a fixed 2 ns step, with tau1 = C1 UT/(k Io) and
+tau2 = C2 UT/(k Io), where k is the ratio of the state currents of Q3 and Q4 to Io at DC. Io follows
+the trim code through a ratio for each code. The output adds the supply coupling (a gain and a
+capacitance from vdda to iout) and seeded white noise. Its defaults are the tt parameters, and
+plusargs (+io, +ut, +c1, +c2, +core_factor, +psrr_gain, +psrr_cap, +noise_density and
++io_ratio_0 to +io_ratio_7, indexed by the code read as unsigned) set another corner's.
+
+The model bench (benches/model.py) measures these parameters on the blocks at each corner: Io and
+its ratios on ptat_bias, UT as delta-VBE/ln 8 of the PTAT pair, C1 and C2 from the extracted core's
+capacitors alone, k from a DC run of the core at Io = 1 uA, the supply coupling from an ac run of the
+whole filter, and the noise density from the noise budget. It then reads fo and Q from the model's
+step response and compares fo with the whole filter's ac bench. It never sets a parameter from that
+result. The figures below come from `signoff sim signoff/ilotra.toml model --corner X` on the
+extracted core, run with a stand-in for the noise budget, so the printed noise density is not a
+result.
+
+| Corner | Io | UT | C1, C2 | k | Model fo, Q | Transistor fo, Q | fo error |
+|---|---|---|---|---|---|---|---|
+| tt | 1.0018 uA | 26.413 mV | 100.87, 100.78 pF | 0.9933 | 59.473 kHz, 1.995 | 59.092 kHz, 2.043 | 0.64 % |
+| slow_cold | 0.8273 uA | 23.909 mV | 110.85, 110.75 pF | 0.9900 | 49.208 kHz, 1.996 | 48.861 kHz, 2.022 | 0.71 % |
+| fast_hot | 1.3344 uA | 31.841 mV | 90.91, 90.81 pF | 0.9957 | 73.105 kHz, 1.995 | 72.654 kHz, 2.057 | 0.62 % |
+
+The model row model_fo_range holds the model's fo between 45 and 80 kHz. With 56 um capacitor
+units (the planted fault) the model gives 96.82 kHz at fast_hot against 95.83 kHz on the
+transistors, so the circuit fault moves the model out of range.
+
+rtl/ilotra_trim.sv is the trim register on vdig. Codes are two's complement: 011 (+3) raises Io
+most and 100 (-4) lowers it most.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | register clock, 50 MHz in the flow's constraints |
+| rst_n | input | asynchronous reset, active low; trim returns to 000 |
+| write_enable | input | strobe; write_data is taken at the rising clock edge while it is high |
+| write_data[2:0] | input | new trim code |
+| trim[2:0] | output | code to the ptat_bias trim pins |
+
+The logic bench (benches/logic.py) runs two Icarus testbenches. tests/logic/tb_trim.sv checks that
+trim has no X or Z and reads 000 in and after reset, writes every code from -4 to +3, and requires
+each step up to raise the model's fo by 3% to 12% (the tt ratios step by 5.7% to 8.8%).
+tests/logic/tb_model_tt.sv holds the model's tt fo and Q within 5% of the last whole sign-off run
+at tt (59.09 kHz and 2.043, extracted core) and checks its noise against its density. The planted
+fault tests/faults/trim_bit_order.patch crosses the two low bits and gives 10 failures.
+
+flow/run.sh takes the register through the stock ihp-sg13g2 OpenROAD flow into build/flow, with
+the slow and fast Liberty corners, a hold margin of 0.1 ns, and a derate of 5% in
+flow/constraint.sdc. flow/report.tcl then times the routed block with its extracted parasitics at
+both corners. In `signoff sim signoff/ilotra.toml flow` the worst slack was 0.235 ns (hold, fast),
+with 0 routing and 0 antenna violations, 21 cells and 341.1 um2 of cell area.
 
 ## Ports
 
@@ -137,6 +190,8 @@ You need:
   signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45, xschem, Magic, Netgen, KLayout, and the IHP SG13G2 kit under `PDK_ROOT`.
 - Python 3 with numpy and pytest, a Python with the klayout module in `PYTHON_EXE`, and make.
+- Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD, and the OpenROAD flow scripts under
+  `FLOW_HOME` for the model, the trim logic and its flow.
 
 ## Running
 
@@ -164,6 +219,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
 | `make test` | the tests that CI runs |
+| `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 
 ## Benches
 
@@ -178,6 +234,9 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
+| model | fo_error_pct, fo_khz, q and the model's parameters | block runs for the parameters, the model's step response in Icarus, and the ac bench of the whole filter |
+| logic | failures | the trim register and the model in Icarus, with the reset test (no corners) |
+| flow | slack_ns, violations, cells, area_um2 | flow/run.sh and the routed block timed at slow and fast with a 5% derate (no corners) |
 
 Every bench feeds the inputs through 1 kohm per pin and the supply through 10 ohm, drives the trim
 pins from register outputs at code 000, and loads iout with the next stage: 1 kohm into 100 kohm to
@@ -187,7 +246,7 @@ checks it on signals with known answers.
 ## Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The behavioural model, the noise budget, the trim logic and its flow are not built yet. At fast_hot
+The noise budget is not built yet, and the model bench reads its noise density from it. At fast_hot
 ngspice finds no operating point for one of the 16 mismatch seeds and for the loops bench, so
 those rows stay open with the figures of the other runs; doc/design_notes.rst records the attempts.
 THD at full scale (a stretch row) misses -40 dB at slow_cold and tt. `make crossings` found no
