@@ -303,7 +303,7 @@ source outside the core is the 2 Io sink at x2 (0.416 nA), whose white level of 
 
 The gains below are taken from that split, as the total with one source removed.
 
-=====================================  ==============
+=====================================  =======
 Change                                 SNR gain at tt
 =====================================  ==============
 x2 sink silent                         0.53 dB
@@ -318,3 +318,34 @@ than the 1 dB that a change in one leaf must be worth, and with every other bloc
 core's own shot noise (1.008 nA at m = 0.44) still leaves 49.996 dB. The row can only be reached
 through the core, where the SNR rises as C and Io grow together at a fixed fo (3 dB for twice the
 capacitor area and core current). No circuit was changed, and the row stays in signoff/pending.
+=======
+Model bench decks without the project's root
+--------------------------------------------
+The model bench composes its decks from benches/ac.sp and its own decks, and benches/fixture.spice
+includes the top level through $ROOT. In a command bench signoff does not expand it, so ngspice
+stopped with "Cannot read environmental variable ROOT". The bench now runs ngspice with ROOT set to
+the project's root, the folder it starts in, so a fault's copy reads its own files.
+
+Model parameters read as NaN
+----------------------------
+The first model run gave a record of NaN. The plusargs were written with Python's repr of numpy
+values ("np.float64(1.00176e-06)"), which Icarus refuses with only a warning and leaves the value
+unset. Every plusarg is now formatted as a plain number, and the record reader fails on any value
+that is not finite.
+
+Device currents behind bracketed names
+--------------------------------------
+The schematic netlists name arrayed devices XQ2[0] and so on, and ngspice's @device[ic] syntax cannot
+address a name with brackets. Io is read instead from XMN2, the Q2 collector cascode, whose name
+has none, and the core's state currents come from an operating point written with savecurrents to
+an ASCII raw file, where every device current is listed under its full name.
+
+Core alone below the formula
+----------------------------
+With ideal 1 uA sources the extracted core gives fo 58.62 kHz at tt (the core bench's deck, run
+outside signoff), 4.7% below Io/(2 pi C UT) with UT = kT/q. The npn13G2 emission coefficient is
+1.018, and delta-VBE/ln 8 of the PTAT pair (26.41 mV at tt against 25.87 mV for kT/q) carries it
+into the model. The state currents of Q3 and Q4 at DC (0.9866 and 1.000 uA) give the model a further
+0.67% at tt. The rest of the core's shortfall, about 2.7%, was not traced to a device. The whole
+filter runs 0.6% above the core alone scaled to its Io, and against it the model's fo lies within
+0.72% at every corner (model bench, signoff sim, extracted core), so no further term was added.
