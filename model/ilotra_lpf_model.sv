@@ -80,18 +80,20 @@ module ilotra_lpf_model #(
       settled = 1;
     end
 
-    x1 = x1 + step * (A * x1 - C * x2 + iin) / tau1;
+    // Draw the noise at the input
+    // The filter shapes it as it shapes the signal, and the DC gain is 1, so the budget's
+    // low-frequency output density is the input density.
+    noise = 0.0;
+    if (noise_density > 0.0)
+      noise = noise_density * $sqrt(1.0 / (2.0 * step)) * $dist_normal(seed, 0, 1000000) * 1e-6;
+
+    x1 = x1 + step * (A * x1 - C * x2 + iin + noise) / tau1;
     x2 = x2 + step * (x1 - B * x2) / tau2;
 
     ripple_slope = (supply_ripple - ripple_last) / step;
     ripple_last = supply_ripple;
 
-    // Draw white output noise over the band up to half the step rate
-    noise = 0.0;
-    if (noise_density > 0.0)
-      noise = noise_density * $sqrt(1.0 / (2.0 * step)) * $dist_normal(seed, 0, 1000000) * 1e-6;
-
-    iout = x2 + psrr_gain * supply_ripple + psrr_cap * ripple_slope + noise;
+    iout = x2 + psrr_gain * supply_ripple + psrr_cap * ripple_slope;
   end
 
 endmodule

@@ -12,14 +12,14 @@ module tb_model_tt;
   localparam real FO_TOLERANCE = 0.05;
   localparam real Q_TOLERANCE  = 0.05;
 
-  // White output noise of 1 pA/rtHz over the 250 MHz band of a 2 ns step: 15.8 nA rms
+  // Input noise of 1 pA/rtHz through a second-order low-pass of noise bandwidth pi fo Q / 2
   localparam real NOISE_DENSITY = 1e-12;
-  localparam real NOISE_RMS     = 15.81e-9;
 
   real iin = 1e-6;
   real iout, iout_noisy;
   real fo, q;
   real sum_square;
+  real noise_rms;
   int failures = 0;
 
   ilotra_lpf_model dut (.iin(iin), .supply_ripple(0.0), .trim(3'b000), .iout(iout));
@@ -43,16 +43,19 @@ module tb_model_tt;
 
     // Check the noise of a second model against its density
     $display("tb_model_tt: output noise at %.1f pA/rtHz", NOISE_DENSITY * 1e12);
+    // The record spans about 400 correlation times of the Q = 2 ring, so a fixed seed lands well
+    // inside 10%, and a density off by a factor of 2 moves the rms by 41%.
+    noise_rms = NOISE_DENSITY * $sqrt(3.14159265 / 2.0 * fo * q);
     noisy.noise_density = NOISE_DENSITY;
     #1000;
     sum_square = 0.0;
-    repeat (20000) begin
-      #2;
+    repeat (40000) begin
+      #100;
       sum_square += (iout_noisy - 1e-6) ** 2;
     end
-    $display("tb_model_tt: noise %.2f nA rms against %.2f", $sqrt(sum_square / 20000) * 1e9, NOISE_RMS * 1e9);
-    if ($abs($sqrt(sum_square / 20000) / NOISE_RMS - 1.0) > 0.05) begin
-      $display("FAIL: model noise is more than 5%% from its density");
+    $display("tb_model_tt: noise %.3f nA rms against %.3f", $sqrt(sum_square / 40000) * 1e9, noise_rms * 1e9);
+    if ($abs($sqrt(sum_square / 40000) / noise_rms - 1.0) > 0.10) begin
+      $display("FAIL: model noise is more than 10%% from its density");
       failures++;
     end
 
