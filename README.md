@@ -78,8 +78,9 @@ and 56 um capacitor units give fo 95.8 kHz at fast_hot (extracted).
 model/ilotra_lpf_model.sv is a real-number SystemVerilog model of the filter for Icarus. It
 integrates the core's state space at a fixed 2 ns step, with tau1 = C1 UT/(k Io) and
 tau2 = C2 UT/(k Io), where k is the ratio of the state currents of Q3 and Q4 to Io at DC. Io follows
-the trim code through a ratio for each code. The output adds the supply coupling (a gain and a
-capacitance from vdda to iout) and seeded white noise. Its defaults are the tt parameters, and
+the trim code through a ratio for each code. Seeded white noise enters at the input, so the filter
+shapes it as it shapes the signal, and the output adds the supply coupling (a gain and a
+capacitance from vdda to iout). Its defaults are the tt parameters, and
 plusargs (+io, +ut, +c1, +c2, +core_factor, +psrr_gain, +psrr_cap, +noise_density and
 +io_ratio_0 to +io_ratio_7, indexed by the code read as unsigned) set another corner's.
 
@@ -89,8 +90,7 @@ capacitors alone, k from a DC run of the core at Io = 1 uA, the supply coupling 
 whole filter, and the noise density from the noise budget. It then reads fo and Q from the model's
 step response and compares fo with the whole filter's ac bench. It never sets a parameter from that
 result. The figures below come from `signoff sim signoff/ilotra.toml model --corner X` on the
-extracted core, run with a stand-in for the noise budget, so the printed noise density is not a
-result.
+extracted core. The noise density from the budget was 3.19 pA/rtHz at tt in the same run.
 
 | Corner | Io | UT | C1, C2 | k | Model fo, Q | Transistor fo, Q | fo error |
 |---|---|---|---|---|---|---|---|
