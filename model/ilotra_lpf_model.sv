@@ -17,6 +17,9 @@ module ilotra_lpf_model #(
   localparam real B = 1.0;
   localparam real C = 1.5;
 
+  // Smallest state current, in units of Io
+  localparam real STATE_FLOOR = 1e-3;
+
   // Block parameters at tt, from the model bench (signoff sim, extracted core); plusargs set
   // each corner's own, and noise_density comes from the noise budget
   real io            = 1.00176e-6;
@@ -89,6 +92,12 @@ module ilotra_lpf_model #(
 
     x1 = x1 + step * (A * x1 - C * x2 + iin + noise) / tau1;
     x2 = x2 + step * (x1 - B * x2) / tau2;
+
+    // Hold the states above zero
+    // Ix1 and Ix2 are collector currents, so the core clips where a linear state would pass zero.
+    // This is the model's only large-signal term: near fo at m above about 0.35, x1 reaches it.
+    if (x1 < STATE_FLOOR * io_trimmed) x1 = STATE_FLOOR * io_trimmed;
+    if (x2 < STATE_FLOOR * io_trimmed) x2 = STATE_FLOOR * io_trimmed;
 
     ripple_slope = (supply_ripple - ripple_last) / step;
     ripple_last = supply_ripple;
