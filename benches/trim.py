@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Ilotra trim search"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, column, cutoff_and_q, read_table, read_value  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET_KHZ = 61.0
+CODES = range(8)
+
+# Register output edges on the trim pins
+# The step runs 150 us, so that the bias and the Q = 2 ring of the core have settled when its end
+# state is written.
+EDGE = 5e-9
+STEP_AT = 2e-6
+STEP_END = 150e-6
+
+# Io is the drain current of MB, the PMOS that feeds the Q2 side of the PTAT cell; every core
+# source is a copy of it.
+IO_DEVICE = "@n.xdut.xlpf.xptat.xmb.nsg13_hv_pmos[ids]"
+
+
+# Trim codes
+
+def code_bits(code):
+    """Pin levels trim2, trim1, trim0 of a code given as its unsigned value."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code!r} is not 0 to 7")
+    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+
+
+def signed_value(code):
+    """Two's complement value of the three bits, 000 nominal."""
+    trim2, trim1, trim0 = code_bits(code)
+    return -4 * trim2 + 2 * trim1 + trim0
+
+
+def code_name(code):
+    return "".join(str(bit) for bit in code_bits(code))
+
+
+# Measurements
+
+def fo_from_ac(path):
+    """fo in kHz of a whole-filter ac record written by wrdata."""
+    table = read_table(path)
+    fo, _ = cutoff_and_q(column(table, "frequency", path), column(table, "hout", path))
+    return fo / 1e3
+
+
+def fo_error_pct(fo_khz, target_khz=TARGET_KHZ):
+    return 100 * abs(fo_khz - target_khz) / target_khz
+
+
+def best_code(fo_by_code, target_khz=TARGET_KHZ):
+    """Code whose fo is nearest the target, and its error in %; a tie goes to the smaller step."""
+    if not fo_by_code:
+        raise MeasureError("no code has an fo")
+    for code, fo in fo_by_code.items():
+        code_bits(code)
+        if not isinstance(fo, (int, float)) or not math.isfinite(fo) or fo <= 0:
+            raise MeasureError(f"code {code}: fo {fo!r} is not a positive number")
+    code = min(fo_by_code, key=lambda code: (fo_error_pct(fo_by_code[code], target_khz), abs(signed_value(code))))
+    return code, fo_error_pct(fo_by_code[code], target_khz)
+
+
+def nodesets_from_ic(text):
+    """Turn the .ic lines that ngspice wrnodev writes into .nodeset lines."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"unparsed node line {line!r}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise MeasureError(f"node line {line!r} is not finite")
+        lines.append(f".nodeset {match.group(1)}={value:.9g}")
+    if not lines:
+        raise MeasureError("no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+# Decks
+
+def fixture(code, path=ROOT / "benches" / "fixture.spice"):
+    """The bench fixture with the trim pins driven to the code's levels from vdig."""
+    text = Path(path).read_text().replace("$ROOT", str(ROOT))
+    for pin, bit in zip(("trim2", "trim1", "trim0"), code_bits(code)):
+        line = f"E{pin} {pin}_source 0 vdig 0 0"
+        if text.count(line) != 1:
+            raise MeasureError(f"fixture: no single line '{line}'")
+        text = text.replace(line, f"E{pin} {pin}_source 0 vdig 0 {bit}")
+    return text
+
+
+def deck(title, code, sources, control):
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             fixture(code), *sources, "xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(code, vdig):
+    """Code 000 at its guessed operating point, then vdig rises with a real edge onto the code's pins."""
+    sources = ["Vsupply supply 0 {vdd}",
+               f"Vvdig vdig 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdig})",
+               "Vid vid 0 0",
+               ".save v(xdut.xlpf.xptat.ptat_r) i(vsense)"]
+    control = [f"tran 100n {STEP_END:g}", "wrnodev step_end.txt"]
+    return deck(f"Ilotra trim step to code {code_name(code)}", code, sources, control)
+
+
+def ac_deck(code, nodesets):
+    """ac at the code; other codes start from the end of their step instead of the code-000 guesses."""
+    sources = ["Vsupply supply 0 {vdd}", "Vvdig vdig 0 {vdig}", "Vid vid 0 dc 0 ac 1",
+               f".save i(vsense) {IO_DEVICE}"]
+    control = []
+    if nodesets:
+        sources.append(".include step_nodesets.spice")
+        control += ["alterparam op_guess = 0", "reset"]
+    control += ["op", f"let io = {IO_DEVICE}", 'echo "io" > io.txt', 'echo "$&io" >> io.txt',
+                "ac dec 100 1k 1Meg", "let hout = i(vsense)", "wrdata ac.txt hout"]
+    return deck(f"Ilotra ac response at trim code {code_name(code)}", code, sources, control)
+
+
+# Runs
+
+def ngspice(folder, name, text, outputs):
+    """Run one deck in folder; every named output must be written afresh."""
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if run.returncode != 0 or missing:
+        raise MeasureError(f"{folder.name}/{name}: ngspice exit {run.returncode}, missing {missing or 'nothing'}")
+
+
+def run_code(top, code, vdig):
+    """fo in kHz and Io in uA at one code."""
+    # Reach every other code by a step from code 000 and carry its end state into the operating
+    # point as nodesets. The guesses in spice/op_guess.spice hold only code 000, and a plain
+    # operating point from them is fragile away from it, most of all at fast_hot.
+    folder = top / f"code_{code_name(code)}"
+    folder.mkdir(exist_ok=True)
+    stepped = code != 0
+    if stepped:
+        ngspice(folder, "step", step_deck(code, vdig), ["step_end.txt"])
+        (folder / "step_nodesets.spice").write_text(nodesets_from_ic((folder / "step_end.txt").read_text()))
+    ngspice(folder, "ac", ac_deck(code, stepped), ["ac.txt", "io.txt"])
+    return fo_from_ac(folder / "ac.txt"), 1e6 * read_value(folder / "io.txt", "io")
+
+
+def main():
+    top = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdig = float(os.environ["SIGNOFF_VDIG"])
+    os.environ.setdefault("ROOT", str(ROOT))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    fo_by_code = {}
+    failed = []
+    for code in CODES:
+        print(f"trim code {code_name(code)} at {corner}", file=sys.stderr, flush=True)
+        try:
+            fo_by_code[code], io = run_code(top, code, vdig)
+        except MeasureError as error:
+            print(f"trim code {code_name(code)}: {error}", file=sys.stderr)
+            failed.append(code_name(code))
+            continue
+        print(f"  fo {fo_by_code[code]:.3f} kHz, Io {io:.4f} uA", file=sys.stderr)
+    if failed:
+        print(f"trim search failed at code {', '.join(failed)}", file=sys.stderr)
+        return 1
+
+    code, error = best_code(fo_by_code)
+    print(f"fo_error_pct = {error:.6g}")
+    print(f"code = {code}")
+    for each in sorted(CODES, key=signed_value):
+        print(f"fo_khz_{code_name(each)} = {fo_by_code[each]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
