@@ -217,13 +217,16 @@ def vce_extremes(record, probes=NPN_PROBES):
     return lowest, highest
 
 
-def bench_sine(folder, frequency=10e3, periods=5):
+def bench_sine(folder, periods=5):
     level, slope = read_values(folder / "sine_transfer.txt", ["level", "slope"])
     if slope <= 0 or level <= 0:
         raise MeasureError(f"DC transfer slope {slope:.3g} A/V and level {level:.3g} A must be positive")
     modulation = read_value(folder / "sine_modulation.txt", "modulation")
     if modulation <= 0:
         raise MeasureError(f"modulation {modulation:.3g} must be positive")
+    frequency = read_value(folder / "sine_tone.txt", "tone")
+    if frequency <= 0:
+        raise MeasureError(f"tone frequency {frequency:.3g} Hz must be positive")
     record = read_table(folder / "sine.txt")
     peak = read_value(folder / "sine_vpeak.txt", "vpeak")
     measured_m = peak * slope / level

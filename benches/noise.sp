@@ -16,5 +16,11 @@ noise v(noise_out) Vid dec 20 1 200k
 setplot noise2
 let noise_na = onoise_total * 1e9
 print noise_na
+
+* Write the output spectrum for the datasheet, in A/rtHz
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_psd.txt onoise_spectrum
 .endc
 .end

@@ -4,10 +4,12 @@ Ilotra 10 kHz tone
 
 .param vpeak=0
 .param modulation=0.44
+.param tone=10k
 .csparam modulation={modulation}
+.csparam tone={tone}
 Vsupply supply 0 {vdd}
 Vvdig vdig 0 {vdig}
-Vid vid 0 dc 0 ac 1 sin(0 {vpeak} 10k)
+Vid vid 0 dc 0 ac 1 sin(0 {vpeak} {tone})
 xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf
 
 .control
@@ -34,6 +36,8 @@ echo "vpeak" > sine_vpeak.txt
 echo "$&vpeak" >> sine_vpeak.txt
 echo "modulation" > sine_modulation.txt
 echo "$&modulation" >> sine_modulation.txt
+echo "tone" > sine_tone.txt
+echo "$&tone" >> sine_tone.txt
 
 * Run 150 us of settling and five periods, then probe every npn13G2
 tran 100n 650u 0 100n

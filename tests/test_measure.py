@@ -199,9 +199,9 @@ def test_loops_fails_without_the_lift_run(tmp_path):
         measure.bench_loops(tmp_path)
 
 
-def write_sine(folder, vpeak, second=0.005, gain=1.02, modulation=0.44, probes=None):
+def write_sine(folder, vpeak, second=0.005, gain=1.02, modulation=0.44, probes=None, tone=10e3):
     (folder / "sine_transfer.txt").write_text("level slope\n1e-6 2e-6\n")
-    time, signal = tone_record(gain * 2e-6 * vpeak, second)
+    time, signal = tone_record(gain * 2e-6 * vpeak, second, frequency=tone, periods=8 * tone / 10e3)
     if probes is None:
         probes = {name: 0.8 + 0 * time for name in measure.NPN_PROBES}
         probes["vce_q1"] = 1.0 + 0 * time
@@ -210,6 +210,7 @@ def write_sine(folder, vpeak, second=0.005, gain=1.02, modulation=0.44, probes=N
     write_table(folder / "sine.txt", {"time": time, "iload": signal, **probes})
     (folder / "sine_vpeak.txt").write_text(f"vpeak\n{vpeak}\n")
     (folder / "sine_modulation.txt").write_text(f"modulation\n{modulation}\n")
+    (folder / "sine_tone.txt").write_text(f"tone\n{tone:g}\n")
 
 
 def test_sine_figures(tmp_path):
@@ -243,6 +244,25 @@ def test_sine_needs_the_modulation_file(tmp_path, text):
         (tmp_path / "sine_modulation.txt").unlink()
     else:
         (tmp_path / "sine_modulation.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_sine(tmp_path)
+
+
+def test_sine_takes_the_tone_from_the_deck(tmp_path):
+    print("second harmonic of a 60 kHz tone at -46 dB")
+    write_sine(tmp_path, 0.22, tone=60e3)
+    assert measure.bench_sine(tmp_path)["thd_db"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    (tmp_path / "sine_tone.txt").write_text("tone\n30000\n")
+    assert measure.bench_sine(tmp_path)["thd_db"] > -20
+
+
+@pytest.mark.parametrize("text", [None, "tone\n", "tone\nnan\n", "frequency\n10000\n", "tone\n-10000\n"])
+def test_sine_needs_the_tone_file(tmp_path, text):
+    write_sine(tmp_path, 0.22)
+    if text is None:
+        (tmp_path / "sine_tone.txt").unlink()
+    else:
+        (tmp_path / "sine_tone.txt").write_text(text)
     with pytest.raises(MeasureError):
         measure.bench_sine(tmp_path)
 
