@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := ac sine noise ripple idle startup ptat_loop loops
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout rules picture typical crossings test signoff unit clean
+.PHONY: all netlists layout rules picture typical crossings plots plots-transistor results test signoff unit clean
 
 all: netlists layout build/lpf_core.extracted.spice spice/op_guess.spice
 
@@ -57,6 +57,30 @@ rules: build/lpf_core.gds
 # Draw the picture of the core in doc/
 picture: build/lpf_core.gds
 	klayout -zz -rd GDS=$< -rd PNG=doc/lpf_core.png -r scripts/layout_png.py
+
+# Draw the datasheet plots into doc/, outside CI
+# Each plot runs its benches through signoff sim in build/plots, two simulations at a time.
+# The noise and THD overlays need the noise budget's PSD and the THD record that the model's bench
+# writes to build/plots/model_thd.txt (frequency in Hz, THD in dB), and fail without them.
+# plots-transistor draws the transistor curves alone.
+PLOTS := ac thd_modulation startup trim
+plots-transistor: all
+	@for plot in $(PLOTS); do python3 scripts/datasheet_plots.py $$plot || exit 1; done
+	python3 scripts/datasheet_plots.py noise --spice-only
+	python3 scripts/datasheet_plots.py thd_frequency --spice-only
+
+plots: all build/plots/noise_budget_psd.txt build/plots/model_thd.txt
+	@for plot in $(PLOTS); do python3 scripts/datasheet_plots.py $$plot || exit 1; done
+	python3 scripts/datasheet_plots.py noise --budget build/plots/noise_budget_psd.txt
+	python3 scripts/datasheet_plots.py thd_frequency --model build/plots/model_thd.txt
+
+build/plots/noise_budget_psd.txt: model/noise_budget.py
+	@mkdir -p build/plots
+	python3 model/noise_budget.py psd --output $@
+
+# Write the results table from the last whole sign-off run
+results:
+	python3 scripts/results_table.py --values build/signoff/ilotra/spec/values.csv --output doc/results.rst
 
 # Run every bench once at the typical corner
 typical: all
