@@ -2,6 +2,7 @@
 """Datasheet plots"""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -132,13 +133,20 @@ def plot_noise(arguments):
 
 
 def sine_points(folder, corner, key):
-    """(x, THD in dB) of every sine run at the corner, x read from the run's own files."""
+    """(x, THD in dB) of the swept sine runs at the corner, x read from the run's own files."""
+    # Rows with their own at (full scale, common mode) add runs to the sweep; keep only those that
+    # the sweep alone names.
+    swept = re.compile(rf"{re.escape(corner)}_{key[1]}_[0-9.e+-]+")
     points = []
     for run in run_folders(folder, corner):
+        if not swept.fullmatch(run.name):
+            continue
         thd = measure.bench_sine(run)["thd_db"]
         value = measure.read_value(run / key[0], key[1])
         print(f"sine {run.name}: {key[1]} {value:g}, THD {thd:.2f} dB")
         points.append((value, thd))
+    if not points:
+        raise MeasureError(f"{folder}: no run of the {key[1]} sweep at {corner}")
     return sorted(points)
 
 
