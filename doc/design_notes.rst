@@ -270,3 +270,12 @@ the core's schematic, stopped the rows with an error: the extraction no longer m
 schematic, so no row could fail on its figure. Each slip is now made in both the schematic and
 layout/lpf_core.tcl, as a designer who sized the array wrong would make it, and the fault's build
 draws and extracts the core again.
+
+Swept sine runs multiplied by the rows' own settings
+----------------------------------------------------
+The first THD against modulation plot ran `signoff sim ... sine --at modulation=...` and drew 15
+points for 5 levels: signoff combines a sweep given with --at with the at settings of every row of
+the bench, so each level also ran at both ends of the common-mode range, and the full-scale row's
+modulation = 1 joined the tone sweep. scripts/datasheet_plots.py now keeps only the run folders
+that the sweep alone names (tt_modulation_0.44, tt_tone_30000.0) and fails when none is left. The
+extra runs still cost simulation time, 10 of the 15 sine runs of the modulation sweep.

@@ -54,7 +54,7 @@ them with every open row.
 | Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | not built yet | | |
 | Routing and antenna violations of the trim logic | at most 0 | not built yet | | |
 | SNR at m = 0.44, noise budget | at least 50 dB | not built yet (stretch row) | | |
-| fo error from 61 kHz after trim at the best code | at most 10 % | not built yet (stretch row) | | |
+| fo error from 61 kHz after trim at the best code | at most 10 % | 3.1284 % at tt, from `signoff sim ... trim` at each corner, not yet a whole run | 1.2914 to 3.1284 | met, stretch row, extracted core |
 | Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
 | Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.971 at slow_cold | 1.971 to 2.213 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
 | Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.75 kHz at slow_cold | 45.75 to 77.17 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
@@ -164,6 +164,9 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
 | `make test` | the tests that CI runs |
+| `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
+| `make plots` | the same, with the noise budget's PSD and the model's THD curve drawn over them |
+| `make results` | writes doc/results.rst from the last whole sign-off run |
 
 ## Benches
 
@@ -173,8 +176,9 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | sine | gain_10k, thd_db, vce_min_v, vce_max_v | 10 kHz at m = 0.44 (m = 1 for the full-scale row), m set at Iin from a DC transfer in the same run, five settled periods, smallest and largest VCE of every npn13G2 |
 | noise | noise_na | .noise of the load current, 1 Hz to 200 kHz |
 | ripple | ripple_10k_pct, ripple_1m_pct | 50 mV tone on the supply at 10 kHz and at 1 MHz |
-| idle | idd_ua | supply current from a transient at vid = 0 |
+| idle | idd_ua, offset_na | supply current from a transient at vid = 0; iout DC minus Io, with Io the drain current of the PTAT cell's MB |
 | startup | t90_us, output_t90_us | supply ramp 0 to VDD in 10 us from every node at zero, vdig 20 us later; time for the PTAT resistor voltage, and for iout, to stay above 90% of their values at the live operating point |
+| trim | fo_error_pct, code, fo_khz_000 to fo_khz_111 | command bench benches/trim.py: whole-filter ac at each of the eight codes, each reached by a step from code 000 with real edges on the pins; the code nearest 61 kHz |
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
