@@ -158,7 +158,14 @@ def run_code(top, code, vdig):
         ngspice(folder, "step", step_deck(code, vdig), ["step_end.txt"])
         (folder / "step_nodesets.spice").write_text(nodesets_from_ic((folder / "step_end.txt").read_text()))
     ngspice(folder, "ac", ac_deck(code, stepped), ["ac.txt", "io.txt"])
-    return fo_from_ac(folder / "ac.txt"), 1e6 * read_value(folder / "io.txt", "io")
+    return fo_from_ac(folder / "ac.txt"), live_io_ua(read_value(folder / "io.txt", "io"))
+
+
+def live_io_ua(io, floor=0.1e-6):
+    """Io in uA; an operating point without a live bias fails."""
+    if not io >= floor:
+        raise MeasureError(f"Io {io:.3g} A at the operating point: the bias is not live")
+    return 1e6 * io
 
 
 def main():

@@ -152,3 +152,15 @@ def test_fixture_without_trim_drivers(tmp_path):
     (tmp_path / "fixture.spice").write_text(text)
     with pytest.raises(MeasureError):
         trim.fixture(2, tmp_path / "fixture.spice")
+
+
+# Live bias at the operating point
+
+def test_live_io_in_microamps():
+    assert trim.live_io_ua(1.0018e-6) == pytest.approx(1.0018)
+
+
+@pytest.mark.parametrize("io", [0.0, -1e-6, 1e-9, float("nan")])
+def test_dead_bias_fails(io):
+    with pytest.raises(MeasureError):
+        trim.live_io_ua(io)
