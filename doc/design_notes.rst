@@ -303,7 +303,7 @@ source outside the core is the 2 Io sink at x2 (0.416 nA), whose white level of 
 
 The gains below are taken from that split, as the total with one source removed.
 
-=====================================  =======
+=====================================  
 Change                                 SNR gain at tt
 =====================================  ==============
 x2 sink silent                         0.53 dB
@@ -349,3 +349,12 @@ into the model. The state currents of Q3 and Q4 at DC (0.9866 and 1.000 uA) give
 0.67% at tt. The rest of the core's shortfall, about 2.7%, was not traced to a device. The whole
 filter runs 0.6% above the core alone scaled to its Io, and against it the model's fo lies within
 0.72% at every corner (model bench, signoff sim, extracted core), so no further term was added.
+=======
+Swept sine runs multiplied by the rows' own settings
+----------------------------------------------------
+The first THD against modulation plot ran `signoff sim ... sine --at modulation=...` and drew 15
+points for 5 levels: signoff combines a sweep given with --at with the at settings of every row of
+the bench, so each level also ran at both ends of the common-mode range, and the full-scale row's
+modulation = 1 joined the tone sweep. scripts/datasheet_plots.py now keeps only the run folders
+that the sweep alone names (tt_modulation_0.44, tt_tone_30000.0) and fails when none is left. The
+extra runs still cost simulation time, 10 of the 15 sine runs of the modulation sweep.
