@@ -76,7 +76,11 @@ plots: all build/plots/noise_budget_psd.txt build/plots/model_thd.txt
 
 build/plots/noise_budget_psd.txt: model/noise_budget.py
 	@mkdir -p build/plots
-	python3 model/noise_budget.py psd --output $@
+	python3 model/noise_budget.py psd --m 0 --output $@
+
+build/plots/model_thd.txt: model/ilotra_lpf_model.sv scripts/model_thd.py scripts/model_thd.sv
+	@mkdir -p build/plots
+	python3 scripts/model_thd.py --output $@
 
 # Write the results table from the last whole sign-off run
 results:

@@ -260,16 +260,17 @@ Plots
 .. figure:: noise.png
 
    Output noise density at iout from ngspice .noise at the three corners (signoff sim noise,
-   extracted core, other blocks schematic). The noise budget's estimate is drawn over it once
-   ``make plots`` has the budget's PSD.
+   extracted core, other blocks schematic), with the noise budget's estimate at tt and m = 0 over
+   it (model).
 
 .. figure:: thd_frequency.png
 
    THD at m = 0.44 against tone frequency at tt: -60.6 dB at 10 kHz, -42.7 dB at 30 kHz and
    -30.1 dB at 60 kHz (signoff sim sine with tone = 10, 30 and 60 kHz, extracted core, other blocks
    schematic). The state x1 swings by about 2.8 times the input at fo, so at m = 0.44 it reaches
-   zero near the cutoff and the distortion rises as the tone approaches it. The SystemVerilog model's curve from 1 to 100 kHz is drawn over it
-   once ``make plots`` has the model bench's THD record.
+   zero near the cutoff and the distortion rises as the tone approaches it. The line is the
+   SystemVerilog model at its tt parameters (scripts/model_thd.py, model), whose only large-signal
+   term is that clipping, so it shows no distortion below about 45 kHz.
 
 .. figure:: thd_modulation.png
 
@@ -308,23 +309,183 @@ code, because the second section reads any difference between the first's DC out
 Io as an input offset. With the mismatch offset of the table above (sigma 166 nA at tt), that
 difference is the main DC error of a cascade.
 
+Trim register
+-------------
+
+The trim register (rtl/ilotra_trim.sv) sits on the 1.2 V logic supply and holds the code for the
+trim pins. You write a code by holding write_enable high with the code on write_data at a rising
+clock edge. An asynchronous reset returns the code to 000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - register clock, timed at 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; trim returns to 000
+   * - write_enable
+     - input
+     - write strobe, sampled at the rising edge of clk
+   * - write_data[2:0]
+     - input
+     - new trim code
+   * - trim[2:0]
+     - output
+     - code to the trim pins (trim2 is the sign bit)
+
+The logic bench (``signoff sim signoff/ilotra.toml logic``) runs two Icarus testbenches around the
+behavioural model. The first holds trim free of X and Z and at 000 during and after reset, writes
+every code from -4 to +3, and requires each step up to raise the model's fo by 3% to 12%. The
+second holds the model's fo and Q at tt within 5% of the last whole sign-off run and checks the
+model's noise against its density. A planted fault that crosses the two low bits of the written
+code gives 10 failures.
+
+The register goes through the stock ihp-sg13g2 OpenROAD flow (``make flow``) with the slow and fast
+Liberty corners, a hold margin of 0.1 ns and a 5% derate. The routed block is timed again with its
+extracted parasitics at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (``signoff sim signoff/ilotra.toml flow``)
+     - Value
+   * - Worst slack, setup and hold at slow and fast
+     - 0.235 ns (hold, fast)
+   * - Setup slack, slow and fast
+     - 15.065 ns and 15.490 ns
+   * - Hold slack, slow
+     - 0.841 ns
+   * - Routing and antenna violations
+     - 0 and 0
+   * - Cells and cell area
+     - 21 cells, 341.1 um2
+
 Behavioural model
 -----------------
 
-This section will describe the SystemVerilog real-number model, its parameters and its agreement
-with the transistors.
+model/ilotra_lpf_model.sv is a real-number SystemVerilog model for Icarus with the ports iin,
+supply_ripple, trim[2:0] and iout. It integrates the core's state space at a fixed 2 ns step:
 
-Noise budget
-------------
+   tau1 dIx1/dt = a Ix1 - c Ix2 + Iin + in,   tau2 dIx2/dt = Ix1 - b Ix2,   Iout = Ix2 + PSRR terms
 
-This section will give the noise budget's estimate, its split by block and the SNR at m = 0.44.
+with tau1,2 = C1,2 UT/(k Io), where in is seeded white noise at the budget's density and k is the
+state current of Q3 and Q4 over Io at DC. Io follows the trim code through a measured ratio for
+each code. Ix1 and Ix2 are collector currents, so the model holds them above zero, and this
+clipping is its only large-signal term. The supply coupling is a gain and a capacitance from vdda
+to iout.
 
-Trim logic
-----------
+The model bench (``signoff sim signoff/ilotra.toml model``) measures the parameters on the blocks
+at each corner and never reads the transistor ac result to set one: Io and its ratios on ptat_bias,
+UT as delta-VBE/ln 8 of the PTAT pair, C1 and C2 from the extracted core's capacitors alone, k from
+a DC run of the core, and the supply coupling from an ac run of the whole filter. It then reads fo
+and Q from the model's step response and compares fo with the whole filter's ac bench at the same
+corner.
 
-This section will describe the trim register, its reset and its self-checking bench.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 16 10 18 18 10
 
-Logic flow
-----------
+   * - Corner
+     - Io
+     - UT
+     - C1, C2
+     - k
+     - Model fo, Q
+     - Transistor fo, Q
+     - fo error
+   * - slow_cold
+     - 0.8273 uA
+     - 23.909 mV
+     - 110.85, 110.75 pF
+     - 0.9900
+     - 49.208 kHz, 1.996
+     - 48.861 kHz, 2.022
+     - 0.71%
+   * - tt
+     - 1.0018 uA
+     - 26.413 mV
+     - 100.87, 100.78 pF
+     - 0.9933
+     - 59.473 kHz, 1.995
+     - 59.092 kHz, 2.043
+     - 0.64%
+   * - fast_hot
+     - 1.3344 uA
+     - 31.841 mV
+     - 90.91, 90.81 pF
+     - 0.9957
+     - 73.105 kHz, 1.995
+     - 72.654 kHz, 2.057
+     - 0.62%
 
-This section will give the OpenROAD flow results of the trim register (slack and violations).
+The figures come from ``signoff sim signoff/ilotra.toml model`` at each corner (model, with
+parameters from block runs on the extracted core and schematic blocks). With 56 um capacitor units,
+the planted capacitor fault, the model gives 96.82 kHz at fast_hot against 95.83 kHz on the
+transistors, outside the model's own 45 to 80 kHz row.
+
+The model's Q is set by a, b and c alone, so it reads 1.995 at every corner against 2.02 to 2.06 on
+the transistors. THD from the model (see the THD against frequency plot) comes only from the
+clipping of x1, which sets in above m = 0.35 near fo. Below about 45 kHz the model has no
+distortion, and the transistor figure there (about -60 dB at 10 kHz) comes from the input stage
+and the output mirror.
+
+Noise
+-----
+
+The integrated output noise from 1 Hz to 200 kHz is 1.207 nA at tt, 1.016 nA at slow_cold and
+1.512 nA at fast_hot (noise bench, .noise on the extracted core). The noise budget
+(model/noise_budget.py) estimates the same figure from the core's state space, following Noise
+analysis of higher-order translinear filters, sections IV and V. It carries the collector shot
+noise of Q1 to Q10, each through its own signal-dependent transfer to the states, with the cross
+term of Q4's source that feeds both states, and the noise of the other blocks at their ports, each
+measured on that block alone at the filter's operating point. Its results are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (budget bench, estimate)
+     - slow_cold
+     - tt
+     - fast_hot
+   * - .noise of the whole filter
+     - 1.016 nA
+     - 1.207 nA
+     - 1.512 nA
+   * - Budget at m = 0
+     - 1.037 nA
+     - 1.232 nA
+     - 1.547 nA
+   * - Difference (row budget_noise, at most 2 dB)
+     - 0.18 dB
+     - 0.18 dB
+     - 0.20 dB
+   * - Core shot noise
+     - 0.812 nA
+     - 0.966 nA
+     - 1.219 nA
+   * - Cross term of Q4's source, 1 Hz to 200 kHz
+     - 2.51 dB
+     - 2.53 dB
+     - 2.55 dB
+   * - SNR at m = 0.44 and 10 kHz
+     - 47.84 dB
+     - 47.90 dB
+     - 48.32 dB
+
+At tt the blocks outside the core add 0.597 nA (bias_sources, of which 0.416 nA is the 2 Io sink
+at x2), 0.317 nA (vi_input), 0.289 nA (ptat_bias through vbp) and 0.210 nA (out_mirror). The budget
+matches a seeded time-domain simulation of its own noisy state-space equations within 0.13 dB over
+the band.
+
+The budget bench (``signoff sim signoff/ilotra.toml budget``) holds the budget at m = 0 within 2 dB
+of .noise. Under a 10 kHz tone at m = 0.44 the budget gives 1.283 nA at tt, for an SNR of 47.9 dB
+against the 50 dB stretch row. The core's own shot noise at m = 0.44 leaves 50.0 dB with every other
+block silent, so the row can only be reached by raising C and Io together.

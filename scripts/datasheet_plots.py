@@ -124,7 +124,7 @@ def plot_noise(arguments):
     title = f"Output noise density at iout\nsignoff sim noise, {VIEW}"
     if budget is not None:
         axis.loglog(budget[0], np.sqrt(budget[1]) * 1e12, "k--", label="noise budget at tt, estimate (model)")
-        title = f"Output noise density at iout\nsignoff sim noise ({VIEW}) and the noise budget's estimate"
+        title = f"Output noise density at iout, signoff sim noise\n({VIEW}) and the noise budget's estimate"
     axis.set(xlabel="Frequency (Hz)", ylabel="Noise (pA/rtHz)")
     axis.set_title(title, fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
@@ -165,10 +165,12 @@ def plot_thd_frequency(arguments):
                   label="transistors, tt")
     title = f"THD at m = 0.44 against tone frequency\nsignoff sim sine at tt, {VIEW}"
     if model is not None:
-        axis.semilogx(model[0], model[1], "k-", label="SystemVerilog model, tt")
-        title = f"THD at m = 0.44 against tone frequency\nsignoff sim sine at tt ({VIEW}) and the model"
+        # The model is linear until x1 clips, so below about 45 kHz its THD is the record's numerical
+        # floor; show it at the plot's lower edge.
+        axis.semilogx(model[0], np.maximum(model[1], -99.0), "k-", label="SystemVerilog model, tt")
+        title = f"THD at m = 0.44 against tone frequency, signoff sim sine\nat tt ({VIEW}) and the model"
     axis.axhline(-40, color="grey", linestyle=":", label="limit at 10 kHz")
-    axis.set(xlabel="Tone frequency (Hz)", ylabel="THD (dB)", xlim=(1e3, 1e5))
+    axis.set(xlabel="Tone frequency (Hz)", ylabel="THD (dB)", xlim=(1e3, 1e5), ylim=(-100, 0))
     axis.set_title(title, fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)

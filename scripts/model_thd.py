@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-FREQUENCIES = (1e3, 2e3, 3e3, 5e3, 7e3, 10e3, 15e3, 20e3, 30e3, 40e3, 50e3, 60e3, 70e3, 80e3, 100e3)
+FREQUENCIES = (1e3, 2e3, 3e3, 5e3, 7e3, 10e3, 15e3, 20e3, 30e3, 40e3, 44e3, 48e3, 52e3, 56e3, 60e3, 64e3, 68e3, 72e3,
+               76e3, 80e3, 90e3, 100e3)
 HARMONICS = range(2, 10)
 
 
