@@ -12,6 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 VIEWS = {"configured": "extracted core, other blocks schematic", "schematic": "schematic"}
 
+# Benches whose figure is not a transistor result
+BENCH_VIEWS = {
+    "model": "model, parameters from the extracted core and schematic blocks",
+    "budget": "noise budget estimate against the extracted core",
+    "logic": "RTL and model in Icarus",
+    "flow": "routed trim register",
+}
+
 
 class TableError(Exception):
     pass
@@ -99,7 +107,17 @@ def status(spec, value):
     return text + (", stretch" if spec.get("stretch") else "")
 
 
-def table(specs, values):
+def read_pending(path, name="ilotra"):
+    """Rows that signoff/pending holds open, by their NAME:spec:ROW keys."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    prefix = f"{name}:spec:"
+    return {line.split()[0][len(prefix):] for line in path.read_text().splitlines()
+            if line.strip() and line.split()[0].startswith(prefix)}
+
+
+def table(specs, values, pending=frozenset()):
     unknown = sorted(set(values) - {spec["name"] for spec in specs})
     if unknown:
         raise TableError(f"values of rows that the configuration does not hold: {', '.join(unknown)}")
@@ -108,9 +126,14 @@ def table(specs, values):
         about = spec.get("about", spec["name"])
         if spec["name"] in values:
             value, where, view = worst(spec, values[spec["name"]])
-            rows.append([about, spec["figure"], limit_text(spec), f"{value:.5g} {where}", view, status(spec, value)])
+            view = BENCH_VIEWS.get(spec["figure"].split(".")[0], view)
+            state = status(spec, value)
+            if spec["name"] in pending:
+                state += ", open in signoff/pending"
+            rows.append([about, spec["figure"], limit_text(spec), f"{value:.5g} {where}", view, state])
         else:
-            rows.append([about, spec["figure"], limit_text(spec), "not measured", "", ""])
+            state = "open in signoff/pending" if spec["name"] in pending else ""
+            rows.append([about, spec["figure"], limit_text(spec), "not measured", "", state])
     return rows
 
 
@@ -128,6 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the sign-off results table for the datasheet")
     parser.add_argument("--values", default="build/signoff/ilotra/spec/values.csv")
     parser.add_argument("--config", default="signoff/ilotra.toml")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--output", default="doc/results.rst")
     arguments = parser.parse_args(argv)
     try:
@@ -135,7 +159,9 @@ def main(argv=None):
         print(f"read {len(specs)} rows from {arguments.config}")
         values = read_values(arguments.values)
         print(f"read values of {len(values)} rows from {arguments.values}")
-        text = rst(table(specs, values), "signoff's values.csv")
+        pending = read_pending(arguments.pending)
+        print(f"read {len(pending)} open rows from {arguments.pending}")
+        text = rst(table(specs, values, pending), "signoff's values.csv and signoff/pending")
     except TableError as error:
         print(f"results table: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,22 @@ def test_main_fails_without_values(tmp_path):
     assert results_table.main(["--values", str(tmp_path / "values.csv"), "--config",
                                str(CASES / "results_config.toml"), "--output", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_bench_views_and_pending_rows(tmp_path):
+    specs = [{"name": "model_fo", "figure": "model.fo_error_pct", "max": 5},
+             {"name": "fo", "figure": "ac.fo_khz", "min": 45, "max": 80}]
+    values = {"model_fo": [(0.64, "% at tt", "extracted core, other blocks schematic")],
+              "fo": [(59.1, "kHz at tt", "extracted core, other blocks schematic")]}
+    (tmp_path / "pending").write_text("ilotra:spec:fo  no operating point at one corner\nnokit:spec:model_fo  other\n")
+    pending = results_table.read_pending(tmp_path / "pending")
+    assert pending == {"fo"}
+    found = {row[0]: row for row in results_table.table(specs, values, pending)}
+    assert found["model_fo"][4].startswith("model")
+    assert found["model_fo"][5] == "met"
+    assert found["fo"][5] == "met, open in signoff/pending"
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(TableError):
+        results_table.read_pending(tmp_path / "pending")
