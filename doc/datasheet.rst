@@ -116,9 +116,10 @@ voltage that reaches m = 1 grows with temperature (about -9% at 0 C and +19% at 
 Results
 -------
 
-The table below is written by ``make results`` from the values of a whole ``signoff run`` and is
-included here as it stands. Its first version was written from the last whole run before the trim
-bench was added, so the trim row shows as not measured there.
+The table below is written by ``make results`` from the values of a whole ``signoff run
+signoff/ilotra.toml`` and from signoff/pending, and is included here as it stands. A row marked open
+and no value had one run without an operating point at fast_hot, so signoff records no value for
+it. signoff/pending and the README's open items give the figures of its other runs.
 
 .. include:: results.rst
 

@@ -28,8 +28,9 @@ Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the
 (lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
 other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
-None comes from a model. The rows marked not built yet have no bench, and signoff/pending lists
-them with every open row.
+The model, noise budget, logic and flow rows name their own view in the last column.
+signoff/pending lists every open row. doc/datasheet.rst holds the same figures in its results
+table (doc/results.rst, written by `make results`).
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
@@ -48,13 +49,14 @@ them with every open row.
 | Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8159 us at slow_cold | 8.6611 to 9.8159 | met, extracted core |
 | Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.017 dB at slow_cold | -9.7163 to -9.017 | met, extracted core |
 | Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 71.82 deg at slow_cold (75.43 at tt) | fast_hot has no value | open: no operating point at fast_hot, extracted core |
-| SystemVerilog model fo against the transistors at the same corner | at most 5 % | built, not yet in a whole run (see Model and trim logic) | | |
-| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | not in the last whole run; see Noise budget | | |
-| Failures of the self-checking trim logic bench and reset test | at most 0 | built, not yet in a whole run (see Model and trim logic) | | |
-| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | built, not yet in a whole run (see Model and trim logic) | | |
-| Routing and antenna violations of the trim logic | at most 0 | built, not yet in a whole run (see Model and trim logic) | | |
-| SNR at m = 0.44, noise budget | at least 50 dB | not in the last whole run (stretch row); see Noise budget | | |
-| fo error from 61 kHz after trim at the best code | at most 10 % | 3.1284 % at tt, from `signoff sim ... trim` at each corner, not yet a whole run | 1.2914 to 3.1284 | met, stretch row, extracted core |
+| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.71037 % at slow_cold | 0.62025 to 0.71037 | met, model against the extracted core |
+| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.2008 dB at fast_hot | 0.1758 to 0.2008 | met, budget estimate against the extracted core |
+| Failures of the self-checking trim logic bench and reset test | at most 0 | 0 | 0 | met, RTL and model in Icarus |
+| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | 0.2354 ns (hold, fast) | | met, routed trim register |
+| Routing and antenna violations of the trim logic | at most 0 | 0 | | met, routed trim register |
+| SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.208 kHz at slow_cold | 49.208 to 73.105 | met, model |
+| SNR at m = 0.44, noise budget | at least 50 dB | 47.9 dB at tt | | missed, stretch row, budget estimate |
+| fo error from 61 kHz after trim at the best code | at most 10 % | 3.1284 % at tt | 1.2914 to 3.1284 | met, stretch row, extracted core |
 | Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
 | Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.971 at slow_cold | 1.971 to 2.213 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
 | Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.75 kHz at slow_cold | 45.75 to 77.17 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
@@ -70,8 +72,9 @@ them with every open row.
 The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS match, and core_q
 (Q of the extracted core fed by bench sources at Io = 1 uA, at least 1.7, at most 2.4) 1.9429 at
 tt, 1.9266 at slow_cold and 1.9513 at fast_hot; its planted layout fault is caught by LVS. The
-planted circuit faults of signoff/ilotra.toml are caught too: one C2 row short gives Q 1.42 at tt,
-and 56 um capacitor units give fo 95.8 kHz at fast_hot (extracted).
+planted faults of signoff/ilotra.toml are caught too: one C2 row short gives Q 1.41 at slow_cold,
+56 um capacitor units give fo 95.8 kHz at fast_hot on the extracted core and 96.8 kHz from the
+model, and the trim register with its two low bits crossed gives 10 logic bench failures.
 
 ## Model and trim logic
 
