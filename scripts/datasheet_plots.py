@@ -150,16 +150,22 @@ def sine_points(folder, corner, key):
     return sorted(points)
 
 
+def sine_sweep(name, parameter, values, arguments):
+    """THD points of the sine bench at tt with one parameter swept; every value must have run."""
+    swept = ",".join(f"{value:g}" for value in values)
+    folder = simulate(name, "sine", ["tt"], at=f"{parameter}={swept}", reuse=arguments.reuse)
+    points = sine_points(folder, "tt", (f"sine_{parameter}.txt", parameter))
+    found = [value for value, _ in points]
+    if not np.allclose(found, values):
+        raise MeasureError(f"{parameter} values {found} are not {values}")
+    return points
+
+
 def plot_thd_frequency(arguments):
     model = None
     if not arguments.spice_only:
         model = read_curve(arguments.model, "model THD")
-    tones = ",".join(f"{tone:g}" for tone in THD_TONES)
-    folder = simulate("thd_frequency", "sine", ["tt"], at=f"tone={tones}", reuse=arguments.reuse)
-    points = sine_points(folder, "tt", ("sine_tone.txt", "tone"))
-    found = [tone for tone, _ in points]
-    if not np.allclose(found, THD_TONES):
-        raise MeasureError(f"tones {found} are not {THD_TONES}")
+    points = sine_sweep("thd_frequency", "tone", THD_TONES, arguments)
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.semilogx([tone for tone, _ in points], [thd for _, thd in points], "o", color=COLOURS["tt"],
                   label="transistors, tt")
@@ -178,12 +184,8 @@ def plot_thd_frequency(arguments):
 
 
 def plot_thd_modulation(arguments):
-    levels = ",".join(f"{level:g}" for level in THD_MODULATIONS)
-    folder = simulate("thd_modulation", "sine", ["tt"], at=f"modulation={levels}", reuse=arguments.reuse)
-    points = sine_points(folder, "tt", ("sine_modulation.txt", "modulation"))
+    points = sine_sweep("thd_modulation", "modulation", THD_MODULATIONS, arguments)
     found = [level for level, _ in points]
-    if not np.allclose(found, THD_MODULATIONS):
-        raise MeasureError(f"modulations {found} are not {THD_MODULATIONS}")
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.plot(found, [thd for _, thd in points], "o-", color=COLOURS["tt"], label="transistors, tt")
     axis.axhline(-40, color="grey", linestyle=":", label="limit at m = 0.44")
