@@ -20,17 +20,17 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "model"))
 import noise_budget as nb  # noqa: E402
+from measure import MeasureError, read_raw  # noqa: E402
 
 SWEEP = "dec 20 1 200k"
-NGSPICE_TIMEOUT = 1800
 FAILURE = re.compile(r"error|abort|singular|too small|no such|not found|cannot|can't|failed", re.IGNORECASE)
 
 # Port currents of bias_sources, with the sign that makes each the core's own port current
 BIAS_PORTS = {"b": ("pb", 1), "x1": ("px1", 1), "h": ("ph", 1), "b5": ("pb5", 1), "x2": ("px2", -1)}
 
 
-class BenchError(Exception):
-    pass
+# A failed run or an unreadable result is a measurement error, as in the other benches
+BenchError = MeasureError
 
 
 def environment(name):
@@ -63,11 +63,9 @@ def run_ngspice(folder, name, deck, outputs):
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT, env=dict(os.environ, ROOT=str(ROOT)))
+                                env=dict(os.environ, ROOT=str(ROOT)))
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
@@ -77,45 +75,6 @@ def run_ngspice(folder, name, deck, outputs):
         if not (folder / output).is_file():
             raise BenchError(f"{name}: ngspice wrote no {output}")
     return log
-
-
-def read_raw(path):
-    """Vectors of an ASCII ngspice raw file, by lower-case name"""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        complex_data = any(line.startswith("Flags:") and "complex" in line for line in lines)
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:")
-        names = [lines[start + 1 + index].split("\t")[2].lower() for index in range(count)]
-        values = lines.index("Values:")
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path} is not an ASCII raw file") from None
-    numbers = []
-    for line in lines[values + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        text = fields[-1]
-        try:
-            if complex_data:
-                real, imaginary = text.split(",")
-                numbers.append(complex(float(real), float(imaginary)))
-            else:
-                numbers.append(float(text))
-        except ValueError:
-            raise BenchError(f"{path}: unparsed value {text!r}") from None
-    if len(numbers) != count * points:
-        raise BenchError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
-    table = np.array(numbers).reshape(points, count)
-    data = {name: table[:, index] for index, name in enumerate(names)}
-    for name, vector in data.items():
-        if not np.all(np.isfinite(vector)):
-            raise BenchError(f"{path}: {name} is not finite")
-    return data
 
 
 def pick(data, name, path):

@@ -19,6 +19,47 @@ class MeasureError(Exception):
     pass
 
 
+# ngspice ASCII raw files
+
+def read_raw(path):
+    """Vectors of an ASCII ngspice raw file, by lower-case name"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        complex_data = any(line.startswith("Flags:") and "complex" in line for line in lines)
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split("\t")[2].lower() for index in range(count)]
+        values = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: unparsed, not an ASCII raw file") from None
+    numbers = []
+    for line in lines[values + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        text = fields[-1]
+        try:
+            if complex_data:
+                real, imaginary = text.split(",")
+                numbers.append(complex(float(real), float(imaginary)))
+            else:
+                numbers.append(float(text))
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed value {text!r}") from None
+    if len(numbers) != count * points:
+        raise MeasureError(f"{path}: unparsed, {len(numbers)} values for {count} vectors of {points} points")
+    table = np.array(numbers).reshape(points, count)
+    data = {name: table[:, index] for index, name in enumerate(names)}
+    for name, vector in data.items():
+        if not np.all(np.isfinite(vector)):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return data
+
+
 # Tables written by ngspice wrdata with wr_singlescale and wr_vecnames
 
 def read_table(path):

@@ -107,22 +107,8 @@ def npn_instances(body, terminals):
 # ngspice ASCII raw file of an operating point
 
 def read_raw(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + k].split()[1] for k in range(count)]
-        values_at = lines.index("Values:") + 1
-        words = " ".join(lines[values_at:]).split()
-        values = [float(word) for word in words[1:count + 1]]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise MeasureError(f"{path}: unparsed raw file ({error})") from None
-    if len(values) != count or not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: expected {count} finite values")
-    return dict(zip(names, values))
+    """Each vector's value at the operating point"""
+    return {name: float(vector[0]) for name, vector in measure.read_raw(path).items()}
 
 
 def collector_current(raw, instances, prefix="xdut"):
