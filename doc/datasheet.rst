@@ -389,6 +389,11 @@ a DC run of the core, and the supply coupling from an ac run of the whole filter
 and Q from the model's step response and compares fo with the whole filter's ac bench at the same
 corner.
 
+The noise density is the one limit of the model across corners. It scales the core's shot noise
+with each corner's Io, UT and C, but the other blocks' noise comes from sources fitted at tt alone
+(model/budget_parameters.toml). At slow_cold and fast_hot you should read the model's noise as an
+estimate and take the whole filter's .noise figures from the noise section.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 12 12 16 10 18 18 10

@@ -94,6 +94,11 @@ whole filter, and the noise density from the noise budget. It then reads fo and 
 step response and compares fo with the whole filter's ac bench. It never sets a parameter from that
 result. The figures below come from `signoff sim signoff/ilotra.toml model --corner X` on the
 extracted core. The noise density from the budget was 3.19 pA/rtHz at tt in the same run.
+The density comes from `model/noise_budget.py density`, which scales the core's shot noise with
+the corner's Io, UT and C but takes every other block's noise from the sources in
+model/budget_parameters.toml, fitted from one budget run at tt. At slow_cold and fast_hot the
+model's noise is therefore an estimate that holds the tt block densities; the budget bench's own
+.noise figures at each corner are in the noise budget table below.
 
 | Corner | Io | UT | C1, C2 | k | Model fo, Q | Transistor fo, Q | fo error |
 |---|---|---|---|---|---|---|---|
