@@ -76,30 +76,18 @@ C {sg13g2_pr/rppd.sym} 620 -1060 0 0 {name=RPX1 w=1u l=77u model=rppd body=vdda 
 C {lab_pin.sym} 620 -1090 0 0 {name=l31 lab=vdda}
 C {lab_pin.sym} 620 -1030 0 0 {name=l32 lab=x1_source}
 T {two unit lengths in one resistor} 730 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -870 0 0 {name=MPX1A w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -870 0 0 {name=MPX1 w=20u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 640 -900 0 0 {name=l33 lab=x1_source}
 C {lab_pin.sym} 600 -870 0 0 {name=l34 lab=vbp}
-C {lab_pin.sym} 640 -840 0 0 {name=l35 lab=x1_main}
+C {lab_pin.sym} 640 -840 0 0 {name=l35 lab=x1_mid}
 C {lab_pin.sym} 640 -870 0 0 {name=l36 lab=vdda}
-T {two unit mains in series} 730 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=MPX1B w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 640 -710 0 0 {name=l37 lab=x1_main}
-C {lab_pin.sym} 600 -680 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 640 -650 0 0 {name=l39 lab=x1_mid}
-C {lab_pin.sym} 640 -680 0 0 {name=l40 lab=vdda}
-T {two unit mains in series} 730 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -490 0 0 {name=MCX1A w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 640 -520 0 0 {name=l41 lab=x1_mid}
-C {lab_pin.sym} 600 -490 0 0 {name=l42 lab=vbpc}
-C {lab_pin.sym} 640 -460 0 0 {name=l43 lab=x1_casc}
-C {lab_pin.sym} 640 -490 0 0 {name=l44 lab=vdda}
-T {two unit cascodes in series} 730 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 0 {name=MCX1B w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 640 -330 0 0 {name=l45 lab=x1_casc}
-C {lab_pin.sym} 600 -300 0 0 {name=l46 lab=vbpc}
-C {lab_pin.sym} 640 -270 0 0 {name=l47 lab=x1}
-C {lab_pin.sym} 640 -300 0 0 {name=l48 lab=vdda}
-T {two unit cascodes in series} 730 -310 0 0 0.2 0.2 {}
+T {two unit lengths in one channel: unit current density at Io/2, and Vds across a single channel} 730 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -680 0 0 {name=MCX1 w=20u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 640 -710 0 0 {name=l45 lab=x1_mid}
+C {lab_pin.sym} 600 -680 0 0 {name=l46 lab=vbpc}
+C {lab_pin.sym} 640 -650 0 0 {name=l47 lab=x1}
+C {lab_pin.sym} 640 -680 0 0 {name=l48 lab=vdda}
+T {cascode of two unit lengths in one channel} 730 -690 0 0 0.2 0.2 {}
 T {vbn line} 1120 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 1180 -1060 0 0 {name=RPVBN w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1180 -1090 0 0 {name=l49 lab=vdda}
@@ -168,7 +156,7 @@ C {sg13g2_pr/cap_cmim.sym} 1740 80 0 0 {name=CVBNX model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 1740 50 0 0 {name=l87 lab=vbnx}
 C {lab_pin.sym} 1740 110 0 0 {name=l88 lab=vssa}
 T {decoupling} 1850 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1740 270 0 0 {name=MNX2[1:0] w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 270 0 0 {name=MNX2A w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1760 240 0 0 {name=l89 lab=x2}
 C {lab_pin.sym} 1720 270 0 0 {name=l90 lab=vbnx}
 C {lab_pin.sym} 1760 300 0 0 {name=l91 lab=x2_degen}
@@ -178,6 +166,12 @@ C {sg13g2_pr/rppd.sym} 1740 460 0 0 {name=RNX2[1:0] w=1u l=38.75u model=rppd bod
 C {lab_pin.sym} 1740 430 0 0 {name=l93 lab=x2_degen}
 C {lab_pin.sym} 1740 490 0 0 {name=l94 lab=vssa}
 T {unit degeneration 0.1 V, 2% long: sinks 27 nA less, so b offsets the base currents that damp Q} 1850 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 650 0 0 {name=MNX2B w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1760 620 0 0 {name=l1001 lab=x2}
+C {lab_pin.sym} 1720 650 0 0 {name=l1002 lab=vbnx}
+C {lab_pin.sym} 1760 680 0 0 {name=l1003 lab=x2_degen}
+C {lab_pin.sym} 1760 650 0 0 {name=l1004 lab=vssa}
+T {unit sink, long L for flicker} 1850 640 0 0 0.2 0.2 {}
 T {vref and reference cascode gate} 2240 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 2300 -1060 0 0 {name=RPVREF w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2300 -1090 0 0 {name=l95 lab=vdda}
@@ -345,18 +339,30 @@ C {sg13g2_pr/rppd.sym} 3420 -1060 0 0 {name=RPTAIL[1:0] w=1u l=77u model=rppd bo
 C {lab_pin.sym} 3420 -1090 0 0 {name=l151 lab=vdda}
 C {lab_pin.sym} 3420 -1030 0 0 {name=l152 lab=tail_source}
 T {unit degeneration 0.2 V} 3530 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -870 0 0 {name=MPTAIL[1:0] w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -870 0 0 {name=MPTAILA w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3440 -900 0 0 {name=l153 lab=tail_source}
 C {lab_pin.sym} 3400 -870 0 0 {name=l154 lab=vbp}
 C {lab_pin.sym} 3440 -840 0 0 {name=l155 lab=tail_mid}
 C {lab_pin.sym} 3440 -870 0 0 {name=l156 lab=vdda}
 T {unit main, long L for flicker} 3530 -880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -680 0 0 {name=MCTAIL[1:0] w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -870 0 0 {name=MPTAILB w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3820 -900 0 0 {name=l1005 lab=tail_source}
+C {lab_pin.sym} 3780 -870 0 0 {name=l1006 lab=vbp}
+C {lab_pin.sym} 3820 -840 0 0 {name=l1007 lab=tail_mid}
+C {lab_pin.sym} 3820 -870 0 0 {name=l1008 lab=vdda}
+T {unit main, long L for flicker} 3910 -880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -680 0 0 {name=MCTAILA w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3440 -710 0 0 {name=l157 lab=tail_mid}
 C {lab_pin.sym} 3400 -680 0 0 {name=l158 lab=vbpc}
 C {lab_pin.sym} 3440 -650 0 0 {name=l159 lab=tail}
 C {lab_pin.sym} 3440 -680 0 0 {name=l160 lab=vdda}
 T {unit cascode} 3530 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -680 0 0 {name=MCTAILB w=20u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3820 -710 0 0 {name=l1009 lab=tail_mid}
+C {lab_pin.sym} 3780 -680 0 0 {name=l1010 lab=vbpc}
+C {lab_pin.sym} 3820 -650 0 0 {name=l1011 lab=tail}
+C {lab_pin.sym} 3820 -680 0 0 {name=l1012 lab=vdda}
+T {unit cascode} 3910 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3420 -490 0 0 {name=MA1 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5p ad=5p ps=21u pd=21u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3440 -520 0 0 {name=l161 lab=tail}
 C {lab_pin.sym} 3400 -490 0 0 {name=l162 lab=vlift_sense}

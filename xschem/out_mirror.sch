@@ -16,12 +16,12 @@ C {sg13g2_pr/rppd.sym} 0 -700 0 0 {name=R1 w=1u l=77u model=rppd body=vdda spice
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=s1}
 T {PMOS unit: 0.2 V degeneration} 110 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -580 0 0 {name=M2 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5p ad=5p ps=21u pd=21u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -580 0 0 {name=M2 w=6u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3p ad=3p ps=13u pd=13u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -610 0 0 {name=l3 lab=s1}
 C {lab_pin.sym} -40 -580 0 0 {name=l4 lab=d}
 C {lab_pin.sym} 0 -550 0 0 {name=l5 lab=m1}
 C {lab_pin.sym} 0 -580 0 0 {name=l6 lab=vdda}
-T {10u/2u: pole near 4 MHz at 0.5 uA} 90 -590 0 0 0.2 0.2 {}
+T {6u/3.5u: the gate area of a 10u/2u, 0.1 V more VSG for the input cascode under the lowered vbpc} 90 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -480 0 0 {name=M4 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -510 0 0 {name=l7 lab=m1}
 C {lab_pin.sym} -40 -480 0 0 {name=l8 lab=vbpc}
@@ -32,12 +32,12 @@ C {sg13g2_pr/rppd.sym} 330 -700 0 0 {name=R2 w=1u l=77u model=rppd body=vdda spi
 C {lab_pin.sym} 330 -730 0 0 {name=l11 lab=vdda}
 C {lab_pin.sym} 330 -670 0 0 {name=l12 lab=s2}
 T {PMOS unit: 0.2 V degeneration} 440 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 310 -580 0 0 {name=M3 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5p ad=5p ps=21u pd=21u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 310 -580 0 0 {name=M3 w=6u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3p ad=3p ps=13u pd=13u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 330 -610 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 290 -580 0 0 {name=l14 lab=d}
 C {lab_pin.sym} 330 -550 0 0 {name=l15 lab=m2}
 C {lab_pin.sym} 330 -580 0 0 {name=l16 lab=vdda}
-T {10u/2u: pole near 4 MHz at 0.5 uA} 420 -590 0 0 0.2 0.2 {}
+T {6u/3.5u: the gate area of a 10u/2u, 0.1 V more VSG for the input cascode under the lowered vbpc} 420 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 310 -480 0 0 {name=M5 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 330 -510 0 0 {name=l17 lab=m2}
 C {lab_pin.sym} 290 -480 0 0 {name=l18 lab=vbpc}
@@ -48,12 +48,12 @@ C {sg13g2_pr/rppd.sym} 700 -700 0 0 {name=R3 w=1u l=77u model=rppd body=vdda spi
 C {lab_pin.sym} 700 -730 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 700 -670 0 0 {name=l22 lab=s3}
 T {PMOS unit: 0.2 V degeneration} 810 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 -580 0 0 {name=M6 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5p ad=5p ps=21u pd=21u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -580 0 0 {name=M6 w=6u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3p ad=3p ps=13u pd=13u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 700 -610 0 0 {name=l23 lab=s3}
 C {lab_pin.sym} 660 -580 0 0 {name=l24 lab=d}
 C {lab_pin.sym} 700 -550 0 0 {name=l25 lab=m3}
 C {lab_pin.sym} 700 -580 0 0 {name=l26 lab=vdda}
-T {10u/2u: pole near 4 MHz at 0.5 uA} 790 -590 0 0 0.2 0.2 {}
+T {6u/3.5u: the gate area of a 10u/2u, 0.1 V more VSG for the input cascode under the lowered vbpc} 790 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -480 0 0 {name=M8 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 700 -510 0 0 {name=l27 lab=m3}
 C {lab_pin.sym} 660 -480 0 0 {name=l28 lab=vbpc}
@@ -64,12 +64,12 @@ C {sg13g2_pr/rppd.sym} 1030 -700 0 0 {name=R4 w=1u l=77u model=rppd body=vdda sp
 C {lab_pin.sym} 1030 -730 0 0 {name=l31 lab=vdda}
 C {lab_pin.sym} 1030 -670 0 0 {name=l32 lab=s4}
 T {PMOS unit: 0.2 V degeneration} 1140 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1010 -580 0 0 {name=M7 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=5p ad=5p ps=21u pd=21u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1010 -580 0 0 {name=M7 w=6u l=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=3p ad=3p ps=13u pd=13u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1030 -610 0 0 {name=l33 lab=s4}
 C {lab_pin.sym} 990 -580 0 0 {name=l34 lab=d}
 C {lab_pin.sym} 1030 -550 0 0 {name=l35 lab=m4}
 C {lab_pin.sym} 1030 -580 0 0 {name=l36 lab=vdda}
-T {10u/2u: pole near 4 MHz at 0.5 uA} 1120 -590 0 0 0.2 0.2 {}
+T {6u/3.5u: the gate area of a 10u/2u, 0.1 V more VSG for the input cascode under the lowered vbpc} 1120 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1010 -480 0 0 {name=M9 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1030 -510 0 0 {name=l37 lab=m4}
 C {lab_pin.sym} 990 -480 0 0 {name=l38 lab=vbpc}

@@ -115,10 +115,10 @@ C {lab_pin.sym} 1880 700 0 0 {name=l62 lab=trim2}
 C {lab_pin.sym} 1920 730 0 0 {name=l63 lab=vssa}
 C {lab_pin.sym} 1920 700 0 0 {name=l64 lab=vssa}
 T {overpowers the pull-up from 1.08 V} 2010 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RC w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RC w=1u l=77u model=rppd body=vdda spiceprefix=X b=15 m=1}
 C {lab_pin.sym} 1400 -630 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 1400 -570 0 0 {name=l66 lab=c_source}
-T {shared unit degeneration} 1510 -610 0 0 0.2 0.2 {}
+T {1.6 units: the extra 0.6 unit drops vbpc 0.11 to 0.13 V, PTAT like Vdsat, so every main keeps 0.1 V over Vdsat} 1510 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -450 0 0 {name=MC w=4u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=c_source}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=vbpc}
