@@ -30,5 +30,36 @@ if io > 0 & iout_dc > 0
 else
   echo "no Io from the PTAT cell"
 end
+
+* Write Vds and Vdsat of every current source, sink and cascode at the end of the run
+* Diode-connected devices, switches, the start-up devices, the regulator's input pair and shunt,
+* and the input followers are left out. A failed let keeps the old vector, so each is removed
+* first, and a missing device then leaves its name unexpanded in the table, which measure.py refuses.
+let vds = 0
+let vdss = 0
+echo "device vds vdss" > idle_saturation.txt
+* PMOS
+foreach device xptat.xma xptat.xmac xptat.xmb xptat.xmbc xptat.xmp
++ xbias.xmpb xbias.xmcb xbias.xmph xbias.xmch xbias.xmpb5 xbias.xmcb5 xbias.xmpx1 xbias.xmcx1
++ xbias.xmpvbn xbias.xmcvbn xbias.xmpref xbias.xmcref xbias.xmpvref xbias.xmcvref xbias.xmpfb xbias.xmcfb
++ xbias.xmpfm xbias.xmptaila xbias.xmptailb xbias.xmctaila xbias.xmctailb
++ xinput.xm1 xinput.xm2 xinput.xm3 xinput.xm4
++ xout.xm2 xout.xm3 xout.xm4 xout.xm5 xout.xm6 xout.xm7 xout.xm8 xout.xm9
+  unlet vds vdss
+  let vds = @n.xdut.xlpf.{$device}.nsg13_hv_pmos[vds]
+  let vdss = @n.xdut.xlpf.{$device}.nsg13_hv_pmos[vdss]
+  echo "$device $&vds $&vdss" >> idle_saturation.txt
+end
+
+* NMOS
+foreach device xptat.xmn2 xptat.xmn3
++ xbias.xmlvc xbias.xmnref xbias.xmnx2a xbias.xmnx2b xbias.xmnfeed xbias.xma4
++ xinput.xm8 xinput.xm9
++ xout.xm1
+  unlet vds vdss
+  let vds = @n.xdut.xlpf.{$device}.nsg13_hv_nmos[vds]
+  let vdss = @n.xdut.xlpf.{$device}.nsg13_hv_nmos[vdss]
+  echo "$device $&vds $&vdss" >> idle_saturation.txt
+end
 .endc
 .end

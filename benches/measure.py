@@ -315,7 +315,53 @@ def bench_ptat_loop(folder):
     return {"loop_gain_db": peak_gain_db(ratio)}
 
 
-BENCHES = {"ac": bench_ac, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple, "loops": bench_loops,
+def read_saturation(path):
+    """Rows of device name, Vds and Vdsat under the header the idle bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["device", "vds", "vdss"]:
+        raise MeasureError(f"{path}: expected the header device vds vdss")
+    devices = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: unparsed row {line!r}")
+        try:
+            vds, vdss = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}: unparsed row {line!r}") from None
+        if not (math.isfinite(vds) and math.isfinite(vdss)) or vdss <= 0:
+            raise MeasureError(f"{path}: row {line!r} holds no Vdsat")
+        name = fields[0]
+        if name in devices:
+            raise MeasureError(f"{path}: {name} is listed twice")
+        devices[name] = (vds, vdss)
+    if not devices:
+        raise MeasureError(f"{path}: no device")
+    return devices
+
+
+def saturation_margin(devices):
+    """Smallest Vds - Vdsat and the device that has it."""
+    if not devices:
+        raise MeasureError("no device")
+    name = min(devices, key=lambda device: devices[device][0] - devices[device][1])
+    vds, vdss = devices[name]
+    return vds - vdss, name
+
+
+def bench_idle(folder):
+    devices = read_saturation(folder / "idle_saturation.txt")
+    margin, name = saturation_margin(devices)
+    vds, vdss = devices[name]
+    print(f"smallest saturation margin: {name}, Vds {vds:.4f} V against Vdsat {vdss:.4f} V, "
+          f"over {len(devices)} devices", file=sys.stderr)
+    return {"sat_margin_mv": 1e3 * margin}
+
+
+BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple, "loops": bench_loops,
            "ptat_loop": bench_ptat_loop}
 
 

@@ -407,3 +407,46 @@ def test_sine_rejects_inverted_transfer(tmp_path):
     (tmp_path / "sine_transfer.txt").write_text("level slope\n1e-6 -2e-6\n")
     with pytest.raises(MeasureError):
         measure.bench_sine(tmp_path)
+
+
+# Saturation margin of the current sources
+
+def write_saturation(path, rows):
+    lines = ["device vds vdss"] + [f"{name} {vds:.6g} {vdss:.6g}" for name, vds, vdss in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("rows", [
+    [("xbias.xmpb", 0.226, 0.130), ("xbias.xmcb", 0.235, 0.131), ("xout.xm4", 0.147, 0.153)],
+    [("xout.xm4", 0.147, 0.153), ("xbias.xmcb", 0.235, 0.131), ("xbias.xmpb", 0.226, 0.130)],
+])
+def test_saturation_margin_picks_the_smallest_in_either_order(tmp_path, rows):
+    print("three devices; xout.xm4 is 6 mV short of saturation, listed first and last")
+    write_saturation(tmp_path / "idle_saturation.txt", rows)
+    assert measure.bench_idle(tmp_path)["sat_margin_mv"] == pytest.approx(-6.0, abs=1e-6)
+    margin, name = measure.saturation_margin(measure.read_saturation(tmp_path / "idle_saturation.txt"))
+    assert name == "xout.xm4"
+
+
+def test_saturation_margin_known_answer(tmp_path):
+    print("Vds 0.25 V against Vdsat 0.10 V and 0.30 V against 0.20 V: 100 mV, not 150 or 200")
+    write_saturation(tmp_path / "idle_saturation.txt", [("xinput.xm9", 0.25, 0.10), ("xptat.xma", 0.30, 0.20)])
+    assert measure.bench_idle(tmp_path)["sat_margin_mv"] == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "device vds\nxbias.xmpb 0.2\n",
+    "device vds vdss\n",
+    "device vds vdss\nxbias.xmpb 0.226 0.130\nxbias.xmcb.nsg13_hv_pmos  \n",
+    "device vds vdss\nxbias.xmpb 0.226 garbled\n",
+    "device vds vdss\nxbias.xmpb nan 0.130\n",
+    "device vds vdss\nxbias.xmpb 0.226 0\n",
+    "device vds vdss\nxbias.xmpb 0.226 0.130\nxbias.xmpb 0.300 0.130\n",
+])
+def test_saturation_margin_refuses_missing_or_garbled_table(tmp_path, text):
+    if text is not None:
+        (tmp_path / "idle_saturation.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_idle(tmp_path)
