@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := ac sine noise ripple idle startup ptat_loop loops budget
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout rules picture typical crossings plots plots-transistor results test signoff unit flow clean
+.PHONY: all netlists layout rules picture typical crossings plots plots-transistor results spread test signoff unit flow clean
 
 all: netlists layout build/lpf_core.extracted.spice spice/op_guess.spice
 
@@ -100,6 +100,12 @@ crossings: all
 # Write the operating-point guesses from a start-up transient at each corner
 spice/op_guess.spice: $(NETLISTS) scripts/make_op_guess.py benches/fixture.spice spice/ilotra_lpf.spice spice/wire_loads.spice
 	python3 scripts/make_op_guess.py
+
+# Split the output offset over 16 seeds at tt by device group, outside CI
+# Each group keeps its mismatch and every other device gets mm_ok=0; the runs go through signoff sim
+# in build/spread, two simulations at a time, and the table lands in build/spread/spread.rst.
+spread: all
+	python3 scripts/spread.py
 
 # Place and route the trim register and time it at slow and fast
 flow:
