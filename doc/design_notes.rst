@@ -318,7 +318,7 @@ than the 1 dB that a change in one leaf must be worth, and with every other bloc
 core's own shot noise (1.008 nA at m = 0.44) still leaves 49.996 dB. The row can only be reached
 through the core, where the SNR rises as C and Io grow together at a fixed fo (3 dB for twice the
 capacitor area and core current). No circuit was changed, and the row stays in signoff/pending.
-=======
+
 Model bench decks without the project's root
 --------------------------------------------
 The model bench composes its decks from benches/ac.sp and its own decks, and benches/fixture.spice
@@ -349,7 +349,7 @@ into the model. The state currents of Q3 and Q4 at DC (0.9866 and 1.000 uA) give
 0.67% at tt. The rest of the core's shortfall, about 2.7%, was not traced to a device. The whole
 filter runs 0.6% above the core alone scaled to its Io, and against it the model's fo lies within
 0.72% at every corner (model bench, signoff sim, extracted core), so no further term was added.
-=======
+
 Swept sine runs multiplied by the rows' own settings
 ----------------------------------------------------
 The first THD against modulation plot ran `signoff sim ... sine --at modulation=...` and drew 15
@@ -358,3 +358,31 @@ the bench, so each level also ran at both ends of the common-mode range, and the
 modulation = 1 joined the tone sweep. scripts/datasheet_plots.py now keeps only the run folders
 that the sweep alone names (tt_modulation_0.44, tt_tone_30000.0) and fails when none is left. The
 extra runs still cost simulation time, 10 of the 15 sine runs of the modulation sweep.
+
+Source headroom under vbpc
+--------------------------
+vbpc came from a 4u/5u PMOS diode under one unit of rppd, which in weak inversion stands only about
+n UT ln 5 above the VSG of a 20u/5u cascode. Every PMOS main on vbp therefore ran 10 mV short of its
+Vdsat at every corner (Vds 0.117 V against 0.130 V at slow_cold), and the x1 half source, two mains
+and two cascodes in series, ran its upper devices at 0.03 to 0.09 V. RC above the diode now has 1.6
+unit lengths (b = 15), which puts vbpc 0.16 to 0.21 V lower, and the x1 half source is one 20u/10u
+main under one 20u/10u cascode. The mains keep 97, 110 and 139 mV over Vdsat at slow_cold, tt and
+fast_hot (idle bench, signoff sim, extracted core).
+
+The lower vbpc took the output mirror's input cascodes (M4, M5) out of saturation at fast_hot, with
+Vds 0.147 V against 0.153 V, because the mirror's 10u/2u mains stand 0.15 V below a unit's VSG.
+Mains of 6u/3.5u have the same gate area and about 0.1 V more VSG. The input cascodes then keep
+96 mV at fast_hot and the collector cascode M1 below them 91 mV at slow_cold, where 5u/4u mains had
+left M1 64 mV.
+
+The 1 MHz ripple at slow_cold stayed at 0.848% of full scale against 0.845% before (ripple bench),
+so the sources' lost output resistance was not what sets it. THD at m = 0.44 (-57.46 dB at
+slow_cold), noise (1.502 nA at fast_hot), both start-up times and the PTAT loop gain (-9.09 dB at
+slow_cold) moved by less than 1%.
+
+The smallest margin is now that of the x2 sinks and their reference MNREF, 56 mV at slow_cold. Their
+drains sit 0.1 V of degeneration below vlift, and raising vlift would take the same room from the
+cascode of the b source, which keeps 103 mV there.
+
+With the operating-point guesses stored for the old vbpc, the idle bench found no operating point at
+fast_hot. Guesses written again by ``make spice/op_guess.spice`` fixed it.

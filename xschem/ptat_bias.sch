@@ -124,7 +124,7 @@ C {lab_pin.sym} 1420 -480 0 0 {name=l67 lab=c_source}
 C {lab_pin.sym} 1380 -450 0 0 {name=l68 lab=vbpc}
 C {lab_pin.sym} 1420 -420 0 0 {name=l69 lab=vbpc}
 C {lab_pin.sym} 1420 -450 0 0 {name=l70 lab=vdda}
-T {narrow diode, vbpc about 1.25 V below vdda} 1510 -460 0 0 0.2 0.2 {}
+T {narrow diode, vbpc 1.42 to 1.48 V below vdda} 1510 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MN3 w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 1380 0 0 0 {name=l72 lab=sink_gate}
