@@ -165,7 +165,7 @@ def statistics(values):
     return mean, sigma, min(values), max(values)
 
 
-def run_group(name, keep, work, samples, cores):
+def run_group(name, keep, work, samples, cores, seed):
     folder = work / re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
     count = write_netlists(folder, keep, ROOT / "build")
     if keep != "none" and count == 0:
@@ -175,6 +175,8 @@ def run_group(name, keep, work, samples, cores):
     print(f"running {name}: {count} devices with mismatch, {samples} seeds at tt", flush=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "idle", "--corner", "tt", "--samples", str(samples),
                "-j", str(cores), "--out", str(out.relative_to(ROOT))]
+    if seed is not None:
+        command += ["--seed", str(seed)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "signoff.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -185,7 +187,7 @@ def run_group(name, keep, work, samples, cores):
     return offsets
 
 
-def table(results, samples):
+def table(results):
     rows = [("Group", "Sigma (nA)", "Lowest (nA)", "Highest (nA)")]
     for name, offsets in results.items():
         mean, sigma, low, high = statistics(offsets)
@@ -195,15 +197,14 @@ def table(results, samples):
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
     lines.append(rule)
-    # Compare the whole spread with the groups added, each less the offset with no mismatch
+    # Compare the whole spread with the groups added as independent spreads
+    # A device with mm_ok=0 draws no random number, so each run gives its devices other draws than
+    # the run of all devices does, and the groups can only be compared with it in sigma.
     groups = [name for name in results if name not in ("all devices", "no device")]
-    floor = results["no device"]
     root_sum = math.sqrt(sum(statistics(results[name])[1] ** 2 for name in groups))
-    residue = [results["all devices"][index] - floor[index]
-               - sum(results[name][index] - floor[index] for name in groups) for index in range(samples)]
     lines.append("")
-    lines.append(f"Root sum of squares of the group sigmas: {root_sum:.0f} nA. Largest difference of one seed "
-                 f"between all devices and the sum of the groups: {max(abs(value) for value in residue):.0f} nA.")
+    lines.append(f"Root sum of squares of the group sigmas: {root_sum:.0f} nA, against "
+                 f"{statistics(results['all devices'])[1]:.0f} nA with every device's mismatch on.")
     return "\n".join(lines)
 
 
@@ -212,6 +213,7 @@ def main(argv):
     parser.add_argument("--samples", type=int, default=16)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--groups", nargs="*", help="run these groups only")
+    parser.add_argument("--seed", type=int, help="another draw of the samples")
     parser.add_argument("--work", default="build/spread")
     arguments = parser.parse_args(argv[1:])
     if arguments.samples < 2:
@@ -225,17 +227,16 @@ def main(argv):
         return 2
 
     # Run every device together, then one group at a time, then none as the floor
+    runs = [("all devices", "all")] + [(name, name) for name in chosen] + [("no device", "none")]
     results = {}
     try:
-        results["all devices"] = run_group("all devices", "all", work, arguments.samples, arguments.cores)
-        for name in chosen:
-            results[name] = run_group(name, name, work, arguments.samples, arguments.cores)
-        results["no device"] = run_group("no device", "none", work, arguments.samples, arguments.cores)
+        for name, keep in runs:
+            results[name] = run_group(name, keep, work, arguments.samples, arguments.cores, arguments.seed)
     except SpreadError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
 
-    text = table(results, arguments.samples)
+    text = table(results)
     (work / "spread.rst").write_text(text + "\n")
     print(text)
     print(f"wrote {work / 'spread.rst'}")

@@ -88,3 +88,12 @@ def test_sample_offsets_refuse_missing_or_garbled_logs(tmp_path, text):
         spread.sample_offsets(tmp_path, 2)
     with pytest.raises(SpreadError):
         spread.sample_offsets(tmp_path, 3)
+
+
+def test_table_adds_group_sigmas_as_root_sum_of_squares():
+    print("groups of sigma 30 and 40 nA add to 50 nA; the floor run is left out of the sum")
+    results = {"all devices": [-50.0, 50.0], "core Q1-Q6": [-30 / math.sqrt(2), 30 / math.sqrt(2)],
+               "vi_input": [40 / math.sqrt(2), -40 / math.sqrt(2)], "no device": [-5.7, -5.7]}
+    text = spread.table(results)
+    assert "Root sum of squares of the group sigmas: 50 nA, against 71 nA" in text
+    assert [line.split()[0] for line in text.splitlines()[3:7]] == ["all", "core", "vi_input", "no"]
