@@ -140,10 +140,13 @@ def write_config(folder):
 
 
 def sample_offsets(out, samples):
-    """offset_na of each mismatch sample that signoff sim ran at tt."""
+    """offset_na of each mismatch sample that signoff sim ran at tt, in seed order."""
+    folders = sorted((out / "spec" / "idle").glob("tt_sample_*"), key=lambda folder: int(folder.name.split("_")[-1]))
+    if len(folders) != samples:
+        raise SpreadError(f"{out}: {len(folders)} sample runs, not {samples}")
     offsets = []
-    for index in range(1, samples + 1):
-        log = out / "spec" / "idle" / f"tt_sample_{index}" / "run.log"
+    for folder in folders:
+        log = folder / "run.log"
         if not log.is_file():
             raise SpreadError(f"{log}: missing")
         values = re.findall(r"^offset_na\s*=\s*(\S+)", log.read_text(), re.MULTILINE)

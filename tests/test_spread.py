@@ -36,6 +36,13 @@ def write_run(folder, index, text):
     log.write_text(text)
 
 
+def test_sample_offsets_need_every_run_log(tmp_path):
+    write_run(tmp_path, 1, "offset_na = 12.5\n")
+    (tmp_path / "spec" / "idle" / "tt_sample_2").mkdir()
+    with pytest.raises(SpreadError):
+        spread.sample_offsets(tmp_path, 2)
+
+
 def test_core_devices_sorted_by_their_nets(tmp_path):
     print("two Q1 units and one Q7 unit in the extracted core, found by collector, base and emitter")
     (tmp_path / "core.spice").write_text(CORE_SCHEMATIC)
@@ -74,9 +81,9 @@ def test_statistics_known_answer():
 
 
 def test_sample_offsets_in_seed_order(tmp_path):
-    write_run(tmp_path, 1, "idd_ua = 22.8\noffset_na = -273.5\n")
-    write_run(tmp_path, 2, "offset_na = 360.75\nidd_ua = 22.1\n")
-    assert spread.sample_offsets(tmp_path, 2) == [-273.5, 360.75]
+    write_run(tmp_path, 10, "idd_ua = 22.8\noffset_na = -273.5\n")
+    write_run(tmp_path, 9, "offset_na = 360.75\nidd_ua = 22.1\n")
+    assert spread.sample_offsets(tmp_path, 2) == [360.75, -273.5]
 
 
 @pytest.mark.parametrize("text", ["idd_ua = 22.8\n", "offset_na = garbled\n", "offset_na = nan\n",
