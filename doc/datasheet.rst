@@ -224,31 +224,119 @@ the ac bench against 61 kHz. Both are at code 000.
      - Cutoff error from 61 kHz
    * - slow_cold
      - 0.827
-     - +0.50
-     - 48.861
-     - -19.9%
+     - -2.71
+     - 48.919
+     - -19.8%
    * - tt
      - 1.002
-     - -2.10
-     - 59.092
-     - -3.1%
+     - -5.77
+     - 59.147
+     - -3.0%
    * - fast_hot
      - 1.334
-     - -5.95
-     - 72.654
-     - +19.1%
+     - -10.17
+     - 72.691
+     - +19.2%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
-     - -273 to +361, sigma 166
-     - 56.454 to 61.327
-     - -7.5% to +0.5%
+     - -174 to +239, sigma 109
+     - 57.525 to 61.248
+     - -5.7% to +0.4%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
 ``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way.
-Without mismatch the offset stays within 6 nA. Over the 16 seeds its sigma is 166 nA, 17% of Io.
-The IS mismatch of Q1 to Q6, four instances each, scales the DC gain and is the expected cause,
-but the spread has not been split by device. The corner spread of fo, about -20% to +19%, is what
-the trim corrects.
+Without mismatch the offset stays within 11 nA. Over the 16 seeds its sigma is 109 nA, 11% of Io.
+The corner spread of fo, about -20% to +19%, is what the trim corrects.
+
+The table below splits the offset spread by device group. Each run keeps the mismatch of one group
+and turns it off in every other device through the kit's instance parameter mm_ok=0. The figures
+come from ``make spread`` (scripts/spread.py), which runs the idle bench through ``signoff sim``
+over 16 seeds at tt on the extracted core with the other four blocks as schematics. The core's
+npn13G2 are sorted into Q1 to Q6 and Q7 to Q10 by their nets in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Mismatch on
+     - Sigma (nA)
+     - Lowest (nA)
+     - Highest (nA)
+   * - Every device
+     - 109
+     - -174
+     - +239
+   * - Core Q1 to Q6 (24 npn13G2)
+     - 166
+     - -255
+     - +337
+   * - Core Q7 to Q10 (288 npn13G2)
+     - 30
+     - -48
+     - +50
+   * - Core capacitors
+     - 0
+     - -6
+     - -6
+   * - vi_input
+     - 8
+     - -26
+     - +7
+   * - ptat_bias
+     - 2
+     - -9
+     - -4
+   * - bias_sources, b source
+     - 2
+     - -8
+     - -4
+   * - bias_sources, h source
+     - 5
+     - -12
+     - +2
+   * - bias_sources, b5 source
+     - 1
+     - -7
+     - -5
+   * - bias_sources, x1 half source
+     - 1
+     - -7
+     - -5
+   * - bias_sources, x2 sinks and their reference
+     - 4
+     - -12
+     - +2
+   * - bias_sources, vbn line
+     - 4
+     - -13
+     - +2
+   * - bias_sources, vref and vlift regulator
+     - 0
+     - -6
+     - -5
+   * - bias_sources, vcas generator
+     - 0
+     - -6
+     - -6
+   * - out_mirror
+     - 5
+     - -13
+     - +5
+   * - No device
+     - 0
+     - -6
+     - -6
+
+The IS mismatch of Q1 to Q6, four instances each, sets the spread. It scales the DC gain of the
+core, and every other group together adds about 32 nA in quadrature. No block outside the core
+reaches 10 nA. The mismatch of ptat_bias moves Io itself, which the offset is taken against, so
+it nearly cancels. The capacitors carry no DC.
+
+A device with mm_ok=0 draws no random number, so each run gives its devices other draws than the
+run with every device does, and the groups can be compared with that run in sigma only. A sigma
+from 16 seeds is known to about 18%. The group sigmas add in quadrature to 169 nA against 109 nA
+with every device, and a second draw (``--seed 2``) gives 142 nA with every device, 155 nA for
+Q1 to Q6 and 27 nA for Q7 to Q10.
 
 Plots
 -----
@@ -307,7 +395,7 @@ the input range that the core takes at node a, so the first section's iout can r
 section's vi_input. Note that iout is sourced by a PMOS mirror while node a must have its current
 sunk, so a 1:1 NMOS mirror has to sit between them. Both sections must run from one PTAT cell, or from two cells at the same trim
 code, because the second section reads any difference between the first's DC output and its own
-Io as an input offset. With the mismatch offset of the table above (sigma 166 nA at tt), that
+Io as an input offset. With the mismatch offset of the table above (sigma 109 nA at tt), that
 difference is the main DC error of a cascade.
 
 Trim register
