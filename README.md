@@ -226,6 +226,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
 | `make plots` | the same, with the noise budget's PSD and the model's THD curve drawn over them |
 | `make results` | writes doc/results.rst from the last whole sign-off run |
+| `make spread` | splits the idle bench's offset spread over 16 seeds at tt by device group into build/spread/spread.rst, outside CI |
 
 ## Benches
 
