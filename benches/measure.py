@@ -361,8 +361,8 @@ def bench_idle(folder):
     return {"sat_margin_mv": 1e3 * margin}
 
 
-BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple, "loops": bench_loops,
-           "ptat_loop": bench_ptat_loop}
+BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple,
+           "loops": bench_loops, "ptat_loop": bench_ptat_loop}
 
 
 def main(argv):
