@@ -385,4 +385,7 @@ drains sit 0.1 V of degeneration below vlift, and raising vlift would take the s
 cascode of the b source, which keeps 103 mV there.
 
 With the operating-point guesses stored for the old vbpc, the idle bench found no operating point at
-fast_hot. Guesses written again by ``make spice/op_guess.spice`` fixed it.
+fast_hot. Guesses written again by ``make spice/op_guess.spice`` fixed it at the middle common mode,
+but with them the idle, ac and sine benches still find none at fast_hot and vcm = 0.6 V. The same
+decks converge with the guesses turned off (op_guess = 0), and the sine deck then gives -62.60 dB of
+THD there, so the failure lies in the guesses and not in the circuit.
