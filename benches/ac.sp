@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 100 1k 1Meg
+ac dec 100 1k 100Meg
 let hout = i(vsense)
 wrdata ac.txt hout
 .endc

@@ -241,10 +241,29 @@ def bench_startup(folder, share=0.9, live_floor=0.01, output_floor=0.1e-6):
             "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
 
 
+def stopband_db(frequency, response, low=3e6, high=30e6):
+    """Largest gain from low to high, in dB relative to the gain at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency[0] >= low or frequency[-1] < high:
+        raise MeasureError(f"sweep from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not cover "
+                           f"{low:.3g} to {high:.3g} Hz")
+    if abs(response[0]) == 0:
+        raise MeasureError("no gain at the lowest frequency")
+    gain = 20 * np.log10(np.maximum(np.abs(response), 1e-300) / abs(response[0]))
+
+    # Take the band edges from the sweep too, since they fall between its points
+    log_frequency = np.log(frequency)
+    edges = np.interp(np.log([low, high]), log_frequency, gain)
+    inside = gain[(frequency > low) & (frequency < high)]
+    return float(max(np.max(edges), np.max(inside, initial=-np.inf)))
+
+
 def bench_ac(folder):
     table = read_table(folder / "ac.txt")
-    fo, q = cutoff_and_q(column(table, "frequency"), column(table, "hout"))
-    return {"fo_khz": fo / 1e3, "q": q}
+    frequency, response = column(table, "frequency"), column(table, "hout")
+    fo, q = cutoff_and_q(frequency, response)
+    return {"fo_khz": fo / 1e3, "q": q, "stopband_db": stopband_db(frequency, response)}
 
 
 def vce_extremes(record, probes=NPN_PROBES):

@@ -33,6 +33,7 @@ capacitor cap_side 10 64.5
 capacitor cap_end 64.5 10
 capacitor cap_corner 10 10
 capacitor cap_c3 30 30
+capacitor cap_bx 70 70
 
 load lpf_core
 
@@ -61,17 +62,25 @@ array set pins {
     Q7 {x1 c4 vlift}   Q8 {ccol h c4}     Q9 {m9 m9 vlift}   Q10 {h h m9}
 }
 
-# Rails above the transistors, lowest first
-set rails {c4 m9 h ccol a afb b b5 c6 x1 x2 vlift}
+# Rails above the transistors, lowest first, each from its first strap to its pin or capacitor
+# c6 carries the output current and b5 the output's base, so they lie lowest, where no strap of
+# the input nets a, afb and b crosses c6 and b5 lies beside x2. The input nets lie highest, with
+# vlift and ccol between them and the output side.
+set rails {
+    c6 184.45 192.15   b5 174.3 324.2   x2 1 258       c4 1 206
+    m9 1 137           h 1 240          x1 1 240       vlift 1 348
+    ccol 1 240         a 148 240        afb 148 240    b 148 374.2
+}
 set index 0
-foreach net $rails {
+foreach {net left right} $rails {
     set rail($net) [expr {$yc - 86 + 2 * $index}]
-    rect m4 1 [expr {$rail($net) - 0.4}] 240 [expr {$rail($net) + 0.4}]
+    rect m4 $left [expr {$rail($net) - 0.4}] $right [expr {$rail($net) + 0.4}]
     incr index
 }
-foreach net {a afb b b5 c6 x1 x2 vlift h ccol} {
+foreach net {a afb b b5 x1 x2 vlift h ccol} {
     pin $net m4 236 [expr {$rail($net) - 0.4}] 240 [expr {$rail($net) + 0.4}]
 }
+pin c6 m4 186 [expr {$rail(c6) - 0.4}] 190 [expr {$rail(c6) + 0.4}]
 
 # One transistor column: straps up to the rails
 proc column {device x first last} {
@@ -107,6 +116,14 @@ proc dummy_column {x first last ring_x} {
         [expr {max($x + 0.975, $ring_x)}] [expr {[row_y $last] + 1.25}]
 }
 
+# Dummies under a short column, shorted down to the bottom of the substrate ring
+proc dummy_stack {x first last} {
+    for {set row $first} {$row <= $last} {incr row} {
+        place npn13G2 $x [row_y $row]
+    }
+    rect m1 [expr {$x - 0.975}] 0.4 [expr {$x + 0.975}] [expr {[row_y $last] + 1.25}]
+}
+
 # Q7 to Q10: mirrored columns put every centroid on the middle line
 set order {Q7 Q8 Q9 Q10 Q7 Q8 Q9 Q10 Q7 Q7 Q10 Q9 Q8 Q7 Q10 Q9 Q8 Q7}
 dummy_column $xa 0 15 0.7
@@ -117,15 +134,21 @@ foreach device $order {
 }
 dummy_column [expr {$xa + 19 * $px}] 0 15 138.1
 
-# Q1 to Q6 beside them, in the top two rows
+# Q1 to Q6 beside them: Q1 to Q4 in full mirrored columns, Q5 and Q6 in the top four rows of theirs
 set order {Q1 Q2 Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 Q2 Q1}
-dummy_column $xb 14 15 138.1
+dummy_column $xb 0 15 138.1
 set k 1
 foreach device $order {
-    column $device [expr {$xb + $k * $px}] 14 15
+    set x [expr {$xb + $k * $px}]
+    if {$device in {Q5 Q6}} {
+        dummy_stack $x 0 11
+        column $device $x 12 15
+    } else {
+        column $device $x 0 15
+    }
     incr k
 }
-dummy_column [expr {$xb + 13 * $px}] 14 15 235.3
+dummy_column [expr {$xb + 13 * $px}] 0 15 235.3
 
 # Substrate ring around both arrays and between them, and the tie rows
 proc substrate_tie {x1 y1 x2 y2} {
@@ -141,7 +164,7 @@ foreach y [list 0 $ring_top] {
 }
 foreach row {4 8 12} {
     set y [expr {[row_y $row] - 3.33 - 2.4}]
-    substrate_tie 0 $y 138.8 [expr {$y + 1.4}]
+    substrate_tie 0 $y 236 [expr {$y + 1.4}]
 }
 pin vssa m1 0.4 10 1.0 12
 
@@ -159,14 +182,13 @@ for {set i 0} {$i < 8} {incr i} {
     }
 }
 
-# Dummy ring, top plates tied to the bottom plate sheet
-# Each tie leaves its MIM by TopMetal1 and lands 0.8 um outside it (MIM.e asks for 0.6).
+# Dummy ring, top plates tied to a vssa ring on TopMetal1
+# The dummies then decouple vlift, whose bottom plate sheet they share, by 24 pF.
 proc tie {x y dx dy} {
     set px [expr {$x + 7.3 * $dx}]
     set py [expr {$y + 7.3 * $dy}]
     rect m6 [expr {min($x + 4 * $dx, $px) - 1.5}] [expr {min($y + 4 * $dy, $py) - 1.5}] \
         [expr {max($x + 4 * $dx, $px) + 1.5}] [expr {max($y + 4 * $dy, $py) + 1.5}]
-    rect via5 [expr {$px - 1}] [expr {$py - 1}] [expr {$px + 1}] [expr {$py + 1}]
 }
 set left [expr {$xc - $dummy}]
 set right [expr {$xc + 7 * $pitch + $dummy}]
@@ -194,6 +216,20 @@ foreach x [list $left $right] dx {-1 1} {
 }
 rect m5 [expr {$left - 9.1}] [expr {$bottom - 9.1}] [expr {$right + 9.1}] [expr {$top + 9.1}]
 
+# vssa ring 1.8 um outside the dummies, down to the substrate ring at its top left corner
+rect m6 [expr {$left - 8.8}] [expr {$bottom - 8.8}] [expr {$right + 8.8}] [expr {$bottom - 6.8}]
+rect m6 [expr {$left - 8.8}] [expr {$top + 6.8}] [expr {$right + 8.8}] [expr {$top + 8.8}]
+rect m6 [expr {$left - 8.8}] [expr {$bottom - 8.8}] [expr {$left - 6.8}] [expr {$top + 8.8}]
+rect m6 [expr {$right + 6.8}] [expr {$bottom - 8.8}] [expr {$right + 8.8}] [expr {$top + 8.8}]
+set ring_top [expr {[row_y 15] + 4.78}]
+rect m1 0 $ring_top 1.4 [expr {$ring_top + 3.2}]
+foreach via {via1 via2 via3 via4} {
+    rect $via 0.45 [expr {$ring_top + 2.1}] 0.95 [expr {$ring_top + 2.6}]
+}
+rect m5 0 [expr {$ring_top + 1.9}] 3 [expr {$bottom - 12.5}]
+rect via5 0.5 [expr {$bottom - 14.9}] 2.5 [expr {$bottom - 12.9}]
+rect m6 0 [expr {$bottom - 15.4}] 3.3 [expr {$bottom - 6.8}]
+
 # Top plate strips down to the x2 bus on TopMetal1 and the x1 bus on TopMetal2
 # The strips are at the 2 um minimum, as each one crosses units of the other net.
 set strip_top [expr {$yc + 3 * $pitch + 30}]
@@ -218,16 +254,30 @@ rect via4 39.5 [expr {$rail(x1) - 0.25}] 40 [expr {$rail(x1) + 0.25}]
 rect m5 18 [expr {$rail(vlift) - 0.4}] 22 [expr {$bottom - 9}]
 rect via4 19.75 [expr {$rail(vlift) - 0.25}] 20.25 [expr {$rail(vlift) + 0.25}]
 
-# C3 below Q1 to Q6: bottom plate up to vlift, top plate out to b
-set x3 180
-set y3 [expr {$ya + 50}]
-place cap_c3 $x3 $y3
-rect m5 170 [expr {$y3 + 15}] 174 [expr {$rail(vlift) + 0.4}]
-rect via4 171.75 [expr {$rail(vlift) - 0.25}] 172.25 [expr {$rail(vlift) + 0.25}]
-rect m6 [expr {$x3 + 14}] [expr {$y3 - 1.5}] [expr {$x3 + 19.2}] [expr {$y3 + 1.5}]
-rect via5 [expr {$x3 + 16.7}] [expr {$y3 - 1}] [expr {$x3 + 18.7}] [expr {$y3 + 1}]
-rect m5 [expr {$x3 + 16.6}] [expr {$y3 - 1.1}] [expr {$x3 + 19.2}] [expr {$rail(b) + 0.4}]
-rect via4 [expr {$x3 + 17.65}] [expr {$rail(b) - 0.25}] [expr {$x3 + 18.15}] [expr {$rail(b) + 0.25}]
+# Capacitor right of the arrays: bottom plate up to one rail, top plate out to another
+proc side_capacitor {cell x y half bottom_net top_net} {
+    global rail
+    place $cell $x $y
+    rect m5 [expr {$x - $half + 4}] [expr {$y + $half}] [expr {$x - $half + 8}] [expr {$rail($bottom_net) + 0.4}]
+    rect via4 [expr {$x - $half + 5.75}] [expr {$rail($bottom_net) - 0.25}] [expr {$x - $half + 6.25}] [expr {$rail($bottom_net) + 0.25}]
+    rect m6 [expr {$x + $half - 1}] [expr {$y - 1.5}] [expr {$x + $half + 4.2}] [expr {$y + 1.5}]
+    rect via5 [expr {$x + $half + 1.7}] [expr {$y - 1}] [expr {$x + $half + 3.7}] [expr {$y + 1}]
+    rect m5 [expr {$x + $half + 1.6}] [expr {$y - 1.1}] [expr {$x + $half + 4.2}] [expr {$rail($top_net) + 0.4}]
+    rect via4 [expr {$x + $half + 2.65}] [expr {$rail($top_net) - 0.25}] [expr {$x + $half + 3.15}] [expr {$rail($top_net) + 0.25}]
+}
+
+# CBX from b5 to x2, then C3 from b to vlift
+side_capacitor cap_bx 285 80 35 x2 b5
+side_capacitor cap_c3 355 110 15 vlift b
+
+# CDEC: bottom plates up to the sheet under C1 and C2, top plates round to the vssa ring
+foreach x {425 491.5} {
+    place cap_unit $x 85
+    rect m5 [expr {$x - 20}] 116 [expr {$x - 16}] 170
+    rect m6 [expr {$x - 2}] 40 [expr {$x + 2}] 54.75
+}
+rect m6 423 40 545 44
+rect m6 541 40 545 [expr {$bottom - 6.8}]
 
 gds write build/lpf_core.gds
 quit -noprompt

@@ -85,6 +85,76 @@ def test_cutoff_rejects_sweep_that_stops_short():
         measure.cutoff_and_q(frequency, lowpass(frequency, 61e3, 2.0))
 
 
+# Stopband
+
+STOPBAND_FREQUENCY = np.logspace(3, 8, 501)
+
+
+def resonance(frequency, centre, level_db, q=2.0):
+    """Band-pass of peak gain level_db at centre."""
+    s = 1j * np.asarray(frequency) / centre
+    return 10 ** (level_db / 20) * (s / q) / (1 + s / q + s * s)
+
+
+def test_stopband_of_a_plain_lowpass_is_its_lower_edge():
+    expected = 20 * math.log10(abs(lowpass(3e6, 61e3, 2.0)))
+    print(f"second-order response: {expected:.2f} dB at 3 MHz")
+    found = measure.stopband_db(STOPBAND_FREQUENCY, lowpass(STOPBAND_FREQUENCY, 61e3, 2.0))
+    assert found == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("level", [-45.0, -60.0])
+def test_stopband_known_answer(level):
+    print(f"feedthrough peak of {level} dB at 10 MHz")
+    response = lowpass(STOPBAND_FREQUENCY, 10e3, 2.0, gain=0.5) + resonance(STOPBAND_FREQUENCY, 10e6, level + 20 * math.log10(0.5))
+    assert measure.stopband_db(STOPBAND_FREQUENCY, response) == pytest.approx(level, abs=0.2)
+
+
+@pytest.mark.parametrize("first,second", [(-50.0, -46.0), (-46.0, -50.0)])
+def test_stopband_takes_the_larger_peak_in_either_order(first, second):
+    print(f"peaks of {first} dB at 4 MHz and {second} dB at 20 MHz")
+    response = (lowpass(STOPBAND_FREQUENCY, 10e3, 2.0) + resonance(STOPBAND_FREQUENCY, 4e6, first, q=8)
+                + resonance(STOPBAND_FREQUENCY, 20e6, second, q=8))
+    assert measure.stopband_db(STOPBAND_FREQUENCY, response) == pytest.approx(max(first, second), abs=0.2)
+
+
+def test_stopband_ignores_peaks_outside_the_band():
+    response = (lowpass(STOPBAND_FREQUENCY, 10e3, 2.0) + resonance(STOPBAND_FREQUENCY, 10e6, -60.0)
+                + resonance(STOPBAND_FREQUENCY, 1e6, -30.0, q=40) + resonance(STOPBAND_FREQUENCY, 80e6, -30.0, q=40))
+    assert measure.stopband_db(STOPBAND_FREQUENCY, response) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_stopband_rejects_a_sweep_that_stops_short():
+    frequency = np.logspace(3, 6, 301)
+    with pytest.raises(MeasureError):
+        measure.stopband_db(frequency, lowpass(frequency, 61e3, 2.0))
+
+
+def test_stopband_rejects_a_zero_gain_at_dc():
+    response = lowpass(STOPBAND_FREQUENCY, 61e3, 2.0)
+    response[0] = 0
+    with pytest.raises(MeasureError):
+        measure.stopband_db(STOPBAND_FREQUENCY, response)
+
+
+def test_ac_figures(tmp_path):
+    response = lowpass(STOPBAND_FREQUENCY, 61e3, 2.0, gain=2e-6) + resonance(STOPBAND_FREQUENCY, 10e6, -44.0 + 20 * math.log10(2e-6))
+    write_table(tmp_path / "ac.txt", {"frequency": STOPBAND_FREQUENCY, "hout": response})
+    figures = measure.bench_ac(tmp_path)
+    assert figures["fo_khz"] == pytest.approx(61.0, rel=5e-3)
+    assert figures["q"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["stopband_db"] == pytest.approx(-44.0, abs=0.2)
+
+
+def test_ac_fails_on_a_garbled_table(tmp_path):
+    write_table(tmp_path / "ac.txt", {"frequency": STOPBAND_FREQUENCY, "hout": lowpass(STOPBAND_FREQUENCY, 61e3, 2.0)})
+    lines = (tmp_path / "ac.txt").read_text().splitlines()
+    lines[400] = lines[400].rsplit(" ", 1)[0] + " garbled"
+    (tmp_path / "ac.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure.bench_ac(tmp_path)
+
+
 # Tones and distortion
 
 def tone_record(amplitude, second, third=0.0, dc=1e-6, frequency=10e3, periods=8):
