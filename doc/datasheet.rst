@@ -43,7 +43,7 @@ cascodes. The trim pins act on the PTAT cell alone.
    * - bias_sources
      - cascoded PMOS sources into the core, 2 Io sink at x2, collector cascodes, vlift regulator near 0.3 V
    * - lpf_core
-     - Q1 to Q10 as 312 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift
+     - Q1 to Q10 as 432 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift, 36 pF from vlift to vssa
    * - out_mirror
      - collector cascode of Q6 and a cascoded 1:1 PMOS mirror to iout
 
@@ -224,31 +224,32 @@ the ac bench against 61 kHz. Both are at code 000.
      - Cutoff error from 61 kHz
    * - slow_cold
      - 0.827
-     - +0.50
-     - 48.861
-     - -19.9%
+     - -0.93
+     - 48.657
+     - -20.2%
    * - tt
      - 1.002
-     - -2.10
-     - 59.092
-     - -3.1%
+     - -3.47
+     - 58.835
+     - -3.5%
    * - fast_hot
      - 1.334
-     - -5.95
-     - 72.654
-     - +19.1%
+     - -7.29
+     - 72.321
+     - +18.6%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
-     - -273 to +361, sigma 166
-     - 56.454 to 61.327
-     - -7.5% to +0.5%
+     - -132 to +96, sigma 65.5
+     - 56.198 to 61.204
+     - -7.9% to +0.3%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
 ``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way.
-Without mismatch the offset stays within 6 nA. Over the 16 seeds its sigma is 166 nA, 17% of Io.
-The IS mismatch of Q1 to Q6, four instances each, scales the DC gain and is the expected cause,
-but the spread has not been split by device. The corner spread of fo, about -20% to +19%, is what
-the trim corrects.
+Without mismatch the offset stays within 8 nA. Over the 16 seeds its sigma is 65.5 nA, 6.5% of
+Io. Most of it is the IS mismatch of Q1 to Q6, which scales the DC gain. Q1 to Q4 have 32
+instances each and Q5 and Q6 have 8, because more capacitance at b5 and c6 would raise the
+stopband. The next largest share, about 30 nA, is the mismatch of the Q7 to Q10 areas, which
+sets c. The corner spread of fo, about -20% to +19%, is what the trim corrects.
 
 Plots
 -----
@@ -256,7 +257,9 @@ Plots
 .. figure:: ac.png
 
    Response from vid to iout at the three corners, normalised to the DC gain, from the ac bench
-   (signoff sim ac, extracted core, other blocks schematic).
+   (signoff sim ac, extracted core, other blocks schematic). From 3 to 30 MHz the gain stays at
+   or below -58.6 dB at tt, -60.3 dB at slow_cold and -56.3 dB at fast_hot, against the
+   stopband row's -55 dB.
 
 .. figure:: noise.png
 
@@ -307,7 +310,7 @@ the input range that the core takes at node a, so the first section's iout can r
 section's vi_input. Note that iout is sourced by a PMOS mirror while node a must have its current
 sunk, so a 1:1 NMOS mirror has to sit between them. Both sections must run from one PTAT cell, or from two cells at the same trim
 code, because the second section reads any difference between the first's DC output and its own
-Io as an input offset. With the mismatch offset of the table above (sigma 166 nA at tt), that
+Io as an input offset. With the mismatch offset of the table above (sigma 65.5 nA at tt), that
 difference is the main DC error of a cascade.
 
 Trim register

@@ -358,3 +358,53 @@ the bench, so each level also ran at both ends of the common-mode range, and the
 modulation = 1 joined the tone sweep. scripts/datasheet_plots.py now keeps only the run folders
 that the sweep alone names (tt_modulation_0.44, tt_tone_30000.0) and fails when none is left. The
 extra runs still cost simulation time, 10 of the 15 sine runs of the modulation sweep.
+
+Core stopband floor above 2 MHz
+-------------------------------
+The ac bench, run to 100 MHz on the extracted core, rose to -42.7 dB (re DC) from 3 to 30 MHz at
+tt. C1 returns the unfiltered state current of Q3 into vlift, so vlift moved by 5.8 mV per volt of
+vid at 3 MHz, and b5, held by about 80 fF to vssa (the b5 rail, the source's drain, the collector
+substrate junctions of Q5), lagged it. Cw23 from b to b5 and the collector-base capacitance of Q6
+into c6 added to it. The first sizing for mismatch, 32 instances in each of Q1 to Q6, made the
+schematic core reach -37.6 dB. The fix has four parts, and each was tried alone on the extracted
+netlist before it was drawn:
+
+- CBX, 7.35 pF from b5 to x2. Q5 carries a constant Io, so b5 follows x2 at every frequency
+  without the capacitor carrying signal, and a current into b5 now moves it by C/CBX.
+- The dummy ring of C1 and C2 has its top plates on a vssa ring of TopMetal1, which puts 24 pF
+  from vlift to vssa with no MIM area added. CDEC adds two 6.25 pF units, which keeps the core's
+  MIM area at 163,100 um2 against the 174,800 um2 that MIM.gR recommends.
+- Q5 and Q6 have 8 instances each, not 32. Their capacitance scales with the count, and at 16 the
+  schematic reached only -56.0 dB at tt.
+- c6 and b5 are the lowest rails and run only where Q5 and Q6 are, so no strap of a, afb or b
+  crosses c6. The input rails a, afb and b lie highest, and C3 and CBX sit right of the arrays.
+
+After the fix the stopband is -58.6 dB at tt, -60.3 dB at slow_cold and -56.3 dB at fast_hot
+(`signoff sim signoff/ilotra.toml ac`, extracted core). At fast_hot the rest is mostly the filter
+itself, whose response at 3 MHz is -64.6 dB there, and b5 against x2.
+
+The first drawing of the vssa ring failed DRC on TV1.d, as its TopMetal1 enclosed the TopVia1 by
+less than 0.42 um. The drop from the ring to the substrate ring is now 3.3 um wide.
+
+Output DC error over mismatch
+-----------------------------
+The idle bench gave an offset of -273 to +361 nA over 16 seeds at tt, sigma 166 nA. With
+mismatch left on in one group at a time (mm_ok=0 on every other device, same 16 seeds), the
+sigma was 166.8 nA for Q1 to Q6, 30.1 nA for Q7 to Q10, 8.1 nA for vi_input, 5.9 nA for
+bias_sources, 5.6 nA for out_mirror and 1.5 nA for ptat_bias. The DC gain is
+(IS3 IS4 IS6)/(IS1 IS2 IS5), and the npn13G2 model gives each instance a 10% sigma of area, so
+Q1 to Q4 now have 32 instances and Q5 and Q6 have 8, the most the stopband allows. The spread is
+-132 to +96 nA, sigma 65.5 nA (`signoff sim signoff/ilotra.toml idle --corner tt --samples 16`,
+extracted core).
+
+A trial with 32 instances in Q5 and 8 in Q6 gave a DC gain of a quarter. The counts must keep
+N3 N4 N6 = N1 N2 N5, so Q5 and Q6 always have the same count.
+
+Core bench levels from replica bias
+-----------------------------------
+benches/core.sp took vlift, ccol and c6 from levels typed per supply. It now sets them with bench
+copies of the filter's own bias at Io = 1 uA: the lift reference resistor, the vcas stack at code
+000 with one collector follower, and the output mirror's input cascode. The levels are 0.289,
+1.349 and 1.085 V at tt, 0.317, 1.469 and 1.163 V at slow_cold, and 0.263, 1.183 and 0.946 V at
+fast_hot. They differ from the whole filter's, whose Io is 0.83 to 1.33 uA, but core_q moved by
+less than 0.002 at every corner against the typed levels.

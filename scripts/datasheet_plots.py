@@ -103,7 +103,7 @@ def plot_ac(arguments):
         gain = 20 * np.log10(np.abs(response) / abs(response[0]))
         axis.semilogx(frequency, gain, color=COLOURS[corner], label=f"{corner}: fo {fo / 1e3:.1f} kHz, Q {q:.2f}")
         print(f"ac {corner}: fo {fo / 1e3:.3f} kHz, Q {q:.4f}")
-    axis.set(xlabel="Frequency (Hz)", ylabel="iout / DC gain (dB)", ylim=(-60, 12))
+    axis.set(xlabel="Frequency (Hz)", ylabel="iout / DC gain (dB)", ylim=(-100, 12))
     axis.set_title(f"Response from vid to iout\nsignoff sim ac, {VIEW}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)

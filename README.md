@@ -148,7 +148,7 @@ at fast_hot, against the stretch row's -40 dB (extracted core).
 
 | Block | Source | Function |
 |---|---|---|
-| lpf_core | xschem/lpf_core.sch, layout/lpf_core.tcl | Q1 to Q10 (312 npn13G2 instances), C1 and C2 as 16 units of 6.25 pF each, 1.35 pF follower compensation; drawn and extracted |
+| lpf_core | xschem/lpf_core.sch, layout/lpf_core.tcl | Q1 to Q10 (432 npn13G2 instances), C1 and C2 as 16 units of 6.25 pF each, 1.35 pF follower compensation, 7.35 pF across Q5, 36 pF from vlift to vssa; drawn and extracted |
 | vi_input | xschem/vi_input.sch | degenerated PMOS pair, 1 uA split tails, 1 Mohm rppd, output Iin sunk at node a |
 | ptat_bias | xschem/ptat_bias.sch | npn13G2 delta-VBE cell of 16 and 128 instances, trimmed rppd, start-up kick on vbp and vbpc, vbp and vbpc gate lines |
 | bias_sources | xschem/bias_sources.sch | PMOS unit sources into the core, 2 Io sink at x2, vbn, vcas from a replica stack trimmed with Io, npn13G2 collector followers onto ccol, lift regulator |
@@ -170,12 +170,14 @@ cap_cmim cells and wires them; `make layout` writes build/lpf_core.gds. The core
 | Part | Arrangement |
 |---|---|
 | Q7 to Q10 | one array of 32-instance units in mirrored columns, common centroid, with a dummy column at each side |
-| Q1 to Q6 | common-centroid groups beside the array |
-| C1 and C2 | 8 by 4 checkerboard of 64.5 um cap_cmim units, 16 a capacitor, ringed by 10 um dummy strips on vlift |
+| Q1 to Q6 | a second array beside the first: Q1 to Q4 in full mirrored columns of 32, Q5 and Q6 in the top four rows of theirs (8 each) over dummies |
+| C1 and C2 | 8 by 4 checkerboard of 64.5 um cap_cmim units, 16 a capacitor, ringed by 10 um dummy strips from vlift to a vssa ring |
+| C3, CBX, CDEC | right of the arrays, on the rails of b, b5, x2 and vlift |
+| rails | c6 and b5 lowest and only over Q5 and Q6, the input rails a, afb and b highest |
 | substrate ties | rows after every fourth row of the array, so every N+ area outside a well lies within 20 um of a tie |
 
 `make` extracts the drawn core with its capacitance through `signoff extract` into
-build/lpf_core.extracted.spice, removing the 36 dummy npn13G2 whose terminals are all on vssa and
+build/lpf_core.extracted.spice, removing the 112 dummy npn13G2 whose terminals are all on vssa and
 setting selft=0 on the others as the schematic does. Every row of signoff/ilotra.toml simulates
 that netlist in place of the core's schematic. signoff/lpf_core.toml signs the core off on its own:
 DRC, LVS, extraction, the row core_q from benches/core.sp (the core fed by bench sources at
