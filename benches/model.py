@@ -24,6 +24,10 @@ CORE_BENCH_IO = 1e-6
 # Terminals (collector, base, emitter) of the state devices in lpf_core
 STATE_DEVICES = {"q3": ("ccol", "b", "x1"), "q4": ("c4", "x1", "x2")}
 
+# Nodes that follow a state node, so that no capacitor to them carries state current
+# b5 sits one VBE of Q5 above x2, and Q5 carries a constant Io.
+STATE_FOLLOWERS = {"x1": (), "x2": ("b5",)}
+
 
 def progress(text):
     print(f"model: {text}", file=sys.stderr)
@@ -76,8 +80,8 @@ def subcircuit(lines, name):
     raise MeasureError(f"no subcircuit {name} in the netlist")
 
 
-def capacitors_on(body, node):
-    """Capacitors with one terminal on node: (name, other node, rest of the line)."""
+def capacitors_on(body, node, skip=()):
+    """Capacitors with one terminal on node and the other on no node of skip: (name, other node, rest of the line)."""
     found = []
     for words in body:
         name = words[0]
@@ -88,7 +92,7 @@ def capacitors_on(body, node):
         else:
             continue
         pins = [pin.lower() for pin in pins]
-        if pins.count(node) == 1:
+        if pins.count(node) == 1 and not set(pins) & set(skip):
             found.append((name, pins[1] if pins[0] == node else pins[0], rest, pins[0] == node))
     if not found:
         raise MeasureError(f"no capacitor on {node} in lpf_core")
@@ -213,7 +217,7 @@ def measure_capacitance(folder, header, netlist, root, frequency=61e3):
     body = subcircuit(netlist_lines(netlist), "lpf_core")
     lines = ["Ilotra model: capacitors of lpf_core alone", f".include {header}"]
     for state in ("x1", "x2"):
-        for name, other, rest, first in capacitors_on(body, state):
+        for name, other, rest, first in capacitors_on(body, state, STATE_FOLLOWERS[state]):
             pins = (f"{state}_drive", "0") if first else ("0", f"{state}_drive")
             lines.append(f"{name}_{state} {pins[0]} {pins[1]} {' '.join(rest)}")
         lines.append(f"V{state} {state}_drive 0 dc 0 ac 1")

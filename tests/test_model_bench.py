@@ -90,10 +90,17 @@ def test_capacitors_and_state_devices_found():
     body = model.subcircuit(model.netlist_lines(CASES / "model_netlist.spice"), "lpf_core")
     on_x1 = model.capacitors_on(body, "x1")
     assert sorted(name for name, *_ in on_x1) == ["Cw10", "X2"]
-    on_x2 = model.capacitors_on(body, "x2")
+    on_x2 = model.capacitors_on(body, "x2", model.STATE_FOLLOWERS["x2"])
     assert [(name, other, first) for name, other, _, first in on_x2] == [("X6", "vlift", False)]
     assert "w=64.5u" in on_x2[0][2]
+    assert sorted(name for name, *_ in model.capacitors_on(body, "x2")) == ["X6", "XCBX"]
     assert model.npn_instances(body, ("ccol", "b", "x1")) == ["x70", "x71"]
+
+
+def test_state_node_with_only_followers_fails():
+    body = model.subcircuit(model.netlist_lines(CASES / "model_netlist.spice"), "lpf_core")
+    with pytest.raises(MeasureError, match="no capacitor"):
+        model.capacitors_on(body, "x2", ("b5", "vlift"))
 
 
 def test_missing_subcircuit_or_device_fails():
