@@ -34,6 +34,7 @@ capacitor cap_end 64.5 10
 capacitor cap_corner 10 10
 capacitor cap_c3 30 30
 capacitor cap_bx 70 70
+capacitor cap_dec 64.5 64.5
 
 load lpf_core
 
@@ -272,7 +273,7 @@ side_capacitor cap_c3 355 110 15 vlift b
 
 # CDEC: bottom plates up to the sheet under C1 and C2, top plates round to the vssa ring
 foreach x {425 491.5} {
-    place cap_unit $x 85
+    place cap_dec $x 85
     rect m5 [expr {$x - 20}] 116 [expr {$x - 16}] 170
     rect m6 [expr {$x - 2}] 40 [expr {$x + 2}] 54.75
 }
