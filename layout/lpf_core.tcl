@@ -269,6 +269,15 @@ proc side_capacitor {cell x y half bottom_net top_net} {
 
 # CBX from b5 to x2, then C3 from b to vlift
 side_capacitor cap_bx 285 80 35 x2 b5
+
+# vlift strips on Metal3 under CBX, its b5 strip and the ends of the b5 and x2 rails
+# They take the substrate capacitance of x2's bottom plate and of b5's wiring, so that both
+# follow vlift above 1 MHz. Each strip stays under the 30 um width that asks for slits.
+for {set y 43} {$y < $rail(x2)} {set y [expr {$y + 9.5}]} {
+    rect m3 248 $y 329 [expr {min($y + 8, $rail(x2) + 0.4)}]
+}
+rect m3 326 43 329 [expr {$rail(vlift) + 0.4}]
+rect via3 327.25 [expr {$rail(vlift) - 0.25}] 327.75 [expr {$rail(vlift) + 0.25}]
 side_capacitor cap_c3 355 110 15 vlift b
 
 # CDEC: bottom plates up to the sheet under C1 and C2, top plates round to the vssa ring
