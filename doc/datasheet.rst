@@ -225,22 +225,22 @@ the ac bench against 61 kHz. Both are at code 000.
    * - slow_cold
      - 0.827
      - -0.93
-     - 48.657
-     - -20.2%
+     - 48.634
+     - -20.3%
    * - tt
      - 1.002
      - -3.47
-     - 58.835
-     - -3.5%
+     - 58.804
+     - -3.6%
    * - fast_hot
      - 1.334
      - -7.29
-     - 72.321
-     - +18.6%
+     - 72.279
+     - +18.5%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
      - -132 to +96, sigma 65.5
-     - 56.198 to 61.204
+     - 56.169 to 61.173
      - -7.9% to +0.3%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
@@ -258,7 +258,7 @@ Plots
 
    Response from vid to iout at the three corners, normalised to the DC gain, from the ac bench
    (signoff sim ac, extracted core, other blocks schematic). From 3 to 30 MHz the gain stays at
-   or below -58.6 dB at tt, -60.3 dB at slow_cold and -56.3 dB at fast_hot, against the
+   or below -58.8 dB at tt, -60.5 dB at slow_cold and -56.6 dB at fast_hot, against the
    stopband row's -55 dB.
 
 .. figure:: noise.png

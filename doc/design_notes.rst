@@ -377,11 +377,20 @@ netlist before it was drawn:
 - Q5 and Q6 have 8 instances each, not 32. Their capacitance scales with the count, and at 16 the
   schematic reached only -56.0 dB at tt.
 - c6 and b5 are the lowest rails and run only where Q5 and Q6 are, so no strap of a, afb or b
-  crosses c6. The input rails a, afb and b lie highest, and C3 and CBX sit right of the arrays.
+  crosses c6. The input rails a, afb and b lie highest, and C3 and CBX sit right of the arrays,
+  over Metal3 strips on vlift that take the substrate capacitance of CBX's bottom plate and of
+  b5's wiring.
 
-After the fix the stopband is -58.6 dB at tt, -60.3 dB at slow_cold and -56.3 dB at fast_hot
+After the fix the stopband is -58.8 dB at tt, -60.5 dB at slow_cold and -56.6 dB at fast_hot
 (`signoff sim signoff/ilotra.toml ac`, extracted core). At fast_hot the rest is mostly the filter
-itself, whose response at 3 MHz is -64.6 dB there, and b5 against x2.
+itself, whose response at 3 MHz is -64.6 dB there, and b5 against x2. The crossing of slow
+devices with fast passives (`signoff sim crossings/crossings.toml ac`) gives -55.1 dB, the least
+margin found.
+
+With the stored operating-point guesses, written for the smaller Q1 to Q6, the crossing of ff at
+2.75 V and 0 C found no operating point, where the old core had found one. Guesses written afresh
+by scripts/make_op_guess.py for the new core reach it (fo 73.144 kHz), so spice/op_guess.spice
+must be written again from this core.
 
 The first drawing of the vssa ring failed DRC on TV1.d, as its TopMetal1 enclosed the TopVia1 by
 less than 0.42 um. The drop from the ring to the substrate ring is now 3.3 um wide.
