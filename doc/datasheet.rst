@@ -43,7 +43,7 @@ cascodes. The trim pins act on the PTAT cell alone.
    * - bias_sources
      - cascoded PMOS sources into the core, 2 Io sink at x2, collector cascodes, vlift regulator near 0.3 V
    * - lpf_core
-     - Q1 to Q10 as 312 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift
+     - Q1 to Q10 as 432 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift, 36 pF from vlift to vssa
    * - out_mirror
      - collector cascode of Q6 and a cascoded 1:1 PMOS mirror to iout
 
@@ -224,31 +224,34 @@ the ac bench against 61 kHz. Both are at code 000.
      - Cutoff error from 61 kHz
    * - slow_cold
      - 0.827
-     - -2.71
-     - 48.919
-     - -19.8%
+     - -0.93
+     - 48.634
+     - -20.3%
    * - tt
      - 1.002
-     - -5.77
-     - 59.147
-     - -3.0%
+     - -3.47
+     - 58.804
+     - -3.6%
    * - fast_hot
      - 1.334
-     - -10.17
-     - 72.691
-     - +19.2%
+     - -7.29
+     - 72.279
+     - +18.5%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
-     - -174 to +239, sigma 109
-     - 57.525 to 61.248
-     - -5.7% to +0.4%
+     - -132 to +96, sigma 65.5
+     - 56.169 to 61.173
+     - -7.9% to +0.3%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
 ``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way.
-Without mismatch the offset stays within 11 nA. Over the 16 seeds its sigma is 109 nA, 11% of Io.
-The corner spread of fo, about -20% to +19%, is what the trim corrects.
+Without mismatch the offset stays within 8 nA. Over the 16 seeds its sigma is 65.5 nA, 6.5% of
+Io. Most of it is the IS mismatch of Q1 to Q6, which scales the DC gain. Q1 to Q4 have 32
+instances each and Q5 and Q6 have 8, because more capacitance at b5 and c6 would raise the
+stopband. The next largest share, about 30 nA, is the mismatch of the Q7 to Q10 areas, which
+sets c. The corner spread of fo, about -20% to +19%, is what the trim corrects.
 
-The table below splits the offset spread by device group. Each run keeps the mismatch of one group
+The table below splits the offset spread by device group, for the core as it was before Q1 to Q6 were enlarged, with four instances each. Each run keeps the mismatch of one group
 and turns it off in every other device through the kit's instance parameter mm_ok=0. The figures
 come from ``make spread`` (scripts/spread.py), which runs the idle bench through ``signoff sim``
 over 16 seeds at tt on the extracted core with the other four blocks as schematics. The core's
@@ -327,7 +330,7 @@ npn13G2 are sorted into Q1 to Q6 and Q7 to Q10 by their nets in the extracted ne
      - -6
      - -6
 
-The IS mismatch of Q1 to Q6, four instances each, sets the spread. It scales the DC gain of the
+The IS mismatch of Q1 to Q6 set the spread, which is why they were enlarged. It scales the DC gain of the
 core, and every other group together adds about 32 nA in quadrature. No block outside the core
 reaches 10 nA. The mismatch of ptat_bias moves Io itself, which the offset is taken against, so
 it nearly cancels. The capacitors carry no DC.
@@ -344,7 +347,9 @@ Plots
 .. figure:: ac.png
 
    Response from vid to iout at the three corners, normalised to the DC gain, from the ac bench
-   (signoff sim ac, extracted core, other blocks schematic).
+   (signoff sim ac, extracted core, other blocks schematic). From 3 to 30 MHz the gain stays at
+   or below -58.8 dB at tt, -60.5 dB at slow_cold and -56.6 dB at fast_hot, against the
+   stopband row's -55 dB.
 
 .. figure:: noise.png
 
@@ -395,7 +400,7 @@ the input range that the core takes at node a, so the first section's iout can r
 section's vi_input. Note that iout is sourced by a PMOS mirror while node a must have its current
 sunk, so a 1:1 NMOS mirror has to sit between them. Both sections must run from one PTAT cell, or from two cells at the same trim
 code, because the second section reads any difference between the first's DC output and its own
-Io as an input offset. With the mismatch offset of the table above (sigma 109 nA at tt), that
+Io as an input offset. With the mismatch offset of the table above (sigma 65.5 nA at tt), that
 difference is the main DC error of a cascade.
 
 Trim register
