@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := ac sine noise ripple idle startup ptat_loop loops budget
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout rules picture typical crossings plots plots-transistor results test signoff unit flow clean
+.PHONY: all netlists layout rules picture typical crossings robustness plots plots-transistor results test signoff unit flow clean
 
-all: netlists layout build/lpf_core.extracted.spice spice/op_guess.spice
+all: netlists layout build/lpf_core.extracted.spice build/start_nodes.spice
 
 netlists: $(NETLISTS)
 
@@ -94,12 +94,35 @@ typical: all
 CROSSINGS := ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,slow_devices_fast_passives,fast_devices_slow_passives
 crossings: all
 	@mkdir -p build
-	signoff sim crossings/crossings.toml ac idle startup loops --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1; \
+	signoff sim crossings/crossings.toml ac idle startup loops --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
 
-# Write the operating-point guesses from a start-up transient at each corner
-spice/op_guess.spice: $(NETLISTS) scripts/make_op_guess.py benches/fixture.spice spice/ilotra_lpf.spice spice/wire_loads.spice
-	python3 scripts/make_op_guess.py
+# Check that every operating point converges, outside CI
+# The ac bench over 16 seeds and the loops bench at each corner, then the crossings. Each signoff
+# sim runs one simulation at a time, so make -j2 runs two. The summary fails on a run without an
+# operating point and on an fo or Q outside its row.
+ROBUSTNESS_CORNERS := tt slow_cold fast_hot
+ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log)
+
+robustness: all
+	@rm -rf build/robustness
+	@$(MAKE) --no-print-directory $(ROBUSTNESS_RUNS)
+	-@$(MAKE) --no-print-directory crossings > /dev/null
+	python3 scripts/robustness.py $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%) build/crossings
+
+build/robustness/ac_%.log:
+	@mkdir -p build/robustness
+	@echo "ac over 16 seeds at $*"
+	-@signoff sim signoff/ilotra.toml ac --corner $* --samples 16 -j 1 --out build/robustness/ac_$* > $@ 2>&1
+
+build/robustness/loops_%.log:
+	@mkdir -p build/robustness
+	@echo "loops at $*"
+	-@signoff sim signoff/ilotra.toml loops --corner $* -j 1 --out build/robustness/loops_$* > $@ 2>&1
+
+# Write the bench fixture's start-up ramp with the inner nets of the leaves
+build/start_nodes.spice: $(NETLISTS) benches/start_nodes.py
+	@python3 benches/start_nodes.py
 
 # Place and route the trim register and time it at slow and fast
 flow:

@@ -94,6 +94,7 @@ def filter_deck():
     lines = header_lines("Ilotra budget, whole filter")
     lines += [
         f".include {ROOT / 'benches/fixture.spice'}",
+        ".param dut_open=1",
         "Vsupply supply 0 {vdd}",
         "Vvdig vdig 0 {vdig}",
         "Vid vid 0 dc 0 ac 1",

@@ -1,6 +1,7 @@
 Ilotra PTAT self-bias loop gain
 
 .include $ROOT/benches/fixture.spice
+.param dut_open=1
 
 Vsupply supply 0 {vdd}
 Vvdig vdig 0 {vdig}

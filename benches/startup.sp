@@ -2,8 +2,8 @@ Ilotra bias start-up after a supply ramp
 
 .include $ROOT/benches/fixture.spice
 
-* vdda ramps in 10 us and vdig follows 20 us later
-Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* vdda ramps in 10 us through the fixture's Vramp, and vdig follows 20 us later
+Vsupply supply 0 {vdd}
 Vvdig vdig 0 dc {vdig} pwl(0 0 30u 0 31u {vdig})
 Vid vid 0 0
 xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf
@@ -24,8 +24,9 @@ let live_output = i(vsense)
 echo "live live_output" > startup_live.txt
 echo "$&live $&live_output" >> startup_live.txt
 
-* Ramp from every node at zero, without the operating-point guesses
-alterparam op_guess = 0
+* Ramp from every node at zero, without the start from the fixture's ramp
+alterparam start_from_ramp = 0
+alterparam ramp_on = 1
 reset
 tran 10n 150u 0 10n uic
 let bias = v(xdut.xlpf.xptat.ptat_r)

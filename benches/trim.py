@@ -15,13 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGET_KHZ = 61.0
 CODES = range(8)
 
-# Register output edges on the trim pins
-# The step runs 150 us, so that the bias and the Q = 2 ring of the core have settled when its end
-# state is written.
-EDGE = 5e-9
-STEP_AT = 2e-6
-STEP_END = 150e-6
-
 # Io is the drain current of MB, the PMOS that feeds the Q2 side of the PTAT cell; every core
 # source is a copy of it.
 IO_DEVICE = "@n.xdut.xlpf.xptat.xmb.nsg13_hv_pmos[ids]"
@@ -71,24 +64,6 @@ def best_code(fo_by_code, target_khz=TARGET_KHZ):
     return code, fo_error_pct(fo_by_code[code], target_khz)
 
 
-def nodesets_from_ic(text):
-    """Turn the .ic lines that ngspice wrnodev writes into .nodeset lines."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)", line.strip())
-        if not match:
-            raise MeasureError(f"unparsed node line {line!r}")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise MeasureError(f"node line {line!r} is not finite")
-        lines.append(f".nodeset {match.group(1)}={value:.9g}")
-    if not lines:
-        raise MeasureError("no node voltages")
-    return "\n".join(lines) + "\n"
-
-
 # Decks
 
 def fixture(code, path=ROOT / "benches" / "fixture.spice"):
@@ -109,26 +84,12 @@ def deck(title, code, sources, control):
     return "\n".join(lines) + "\n"
 
 
-def step_deck(code, vdig):
-    """Code 000 at its guessed operating point, then vdig rises with a real edge onto the code's pins."""
-    sources = ["Vsupply supply 0 {vdd}",
-               f"Vvdig vdig 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + EDGE:g} {vdig})",
-               "Vid vid 0 0",
-               ".save v(xdut.xlpf.xptat.ptat_r) i(vsense)"]
-    control = [f"tran 100n {STEP_END:g}", "wrnodev step_end.txt"]
-    return deck(f"Ilotra trim step to code {code_name(code)}", code, sources, control)
-
-
-def ac_deck(code, nodesets):
-    """ac at the code; other codes start from the end of their step instead of the code-000 guesses."""
+def ac_deck(code):
+    """ac at the code, whose pins are high from the start of the fixture's supply ramp."""
     sources = ["Vsupply supply 0 {vdd}", "Vvdig vdig 0 {vdig}", "Vid vid 0 dc 0 ac 1",
                f".save i(vsense) {IO_DEVICE}"]
-    control = []
-    if nodesets:
-        sources.append(".include step_nodesets.spice")
-        control += ["alterparam op_guess = 0", "reset"]
-    control += ["op", f"let io = {IO_DEVICE}", 'echo "io" > io.txt', 'echo "$&io" >> io.txt',
-                "ac dec 100 1k 1Meg", "let hout = i(vsense)", "wrdata ac.txt hout"]
+    control = ["op", f"let io = {IO_DEVICE}", 'echo "io" > io.txt', 'echo "$&io" >> io.txt',
+               "ac dec 100 1k 1Meg", "let hout = i(vsense)", "wrdata ac.txt hout"]
     return deck(f"Ilotra ac response at trim code {code_name(code)}", code, sources, control)
 
 
@@ -146,18 +107,11 @@ def ngspice(folder, name, text, outputs):
         raise MeasureError(f"{folder.name}/{name}: ngspice exit {run.returncode}, missing {missing or 'nothing'}")
 
 
-def run_code(top, code, vdig):
+def run_code(top, code):
     """fo in kHz and Io in uA at one code."""
-    # Reach every other code by a step from code 000 and carry its end state into the operating
-    # point as nodesets. The guesses in spice/op_guess.spice hold only code 000, and a plain
-    # operating point from them is fragile away from it, most of all at fast_hot.
     folder = top / f"code_{code_name(code)}"
     folder.mkdir(exist_ok=True)
-    stepped = code != 0
-    if stepped:
-        ngspice(folder, "step", step_deck(code, vdig), ["step_end.txt"])
-        (folder / "step_nodesets.spice").write_text(nodesets_from_ic((folder / "step_end.txt").read_text()))
-    ngspice(folder, "ac", ac_deck(code, stepped), ["ac.txt", "io.txt"])
+    ngspice(folder, "ac", ac_deck(code), ["ac.txt", "io.txt"])
     return fo_from_ac(folder / "ac.txt"), live_io_ua(read_value(folder / "io.txt", "io"))
 
 
@@ -170,7 +124,6 @@ def live_io_ua(io, floor=0.1e-6):
 
 def main():
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdig = float(os.environ["SIGNOFF_VDIG"])
     os.environ.setdefault("ROOT", str(ROOT))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     fo_by_code = {}
@@ -178,7 +131,7 @@ def main():
     for code in CODES:
         print(f"trim code {code_name(code)} at {corner}", file=sys.stderr, flush=True)
         try:
-            fo_by_code[code], io = run_code(top, code, vdig)
+            fo_by_code[code], io = run_code(top, code)
         except MeasureError as error:
             print(f"trim code {code_name(code)}: {error}", file=sys.stderr)
             failed.append(code_name(code))

@@ -285,7 +285,7 @@ The reader's operating points of that first netlist (schematic, code 000):
        beta 478, 694 and 940, at slow_cold, tt and fast_hot.
      - minor
      - The levels now come from operating points, not from the table: ccol is 1.355, 1.420 and 1.509 V at slow_cold, tt and
-       fast_hot (schematic operating points written by scripts/make_op_guess.py).
+       fast_hot (schematic operating points).
      - vce_min
    * - 29
      - At code +3 and slow_cold, Io times RCAS rises by a fifth and MPFM leaves saturation, so

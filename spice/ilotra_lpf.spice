@@ -1,9 +1,5 @@
 * Ilotra top level
 
-* Operating-point guesses on; a bench that ramps from zero with uic turns them off,
-* because ngspice also applies .nodeset to the first point of such a transient.
-.param op_guess=1
-
 * Blocks with loop-break ports
 * The stability benches insert a probe between each pair:
 * pref-vbp (PTAT self-bias), afb-a (core follower), vlift_sense-vlift (lift regulator).
@@ -13,8 +9,6 @@ xbias vdda vssa vbp vbpc vbn vcas vlift vlift_sense b x1 h b5 x2 ccol trim2 trim
 xinput vdda vssa vinp vinn vbp vbpc vbn a vi_input
 xcore vssa vlift a afb b x1 h b5 x2 ccol c6 lpf_core
 xout vdda vssa c6 vcas vbpc iout out_mirror
-.include wire_loads.spice
-.include op_guess.spice
 .ends ilotra_lpf_open
 
 * Filter with its loops closed

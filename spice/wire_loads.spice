@@ -1,6 +1,7 @@
 * Estimated wire loads of the inter-block nets
 * Metal2 at about 0.1 fF/um to the substrate, lengths from the planned floorplan.
 * Remove a net's line once the blocks at both of its ends are drawn and extracted.
+.subckt ilotra_wire_loads vssa vbp vbpc vbn vcas vlift a b x1 h b5 x2 ccol c6 trim2 trim1 trim0
 
 * Bias lines across the whole floorplan, about 400 um
 cwire_vbp vbp vssa 40f
@@ -25,3 +26,4 @@ cwire_c6 c6 vssa 15f
 cwire_trim2 trim2 vssa 10f
 cwire_trim1 trim1 vssa 10f
 cwire_trim0 trim0 vssa 10f
+.ends ilotra_wire_loads

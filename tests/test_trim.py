@@ -116,28 +116,6 @@ def test_best_code_rejects_missing_or_garbled(table):
         trim.best_code(table)
 
 
-# Carried operating point
-
-def test_nodesets_from_step_end():
-    text = trim.nodesets_from_ic((CASES / "trim_step_end.txt").read_text())
-    lines = text.splitlines()
-    print(f"{len(lines)} nodesets")
-    assert lines[0] == ".nodeset v(supply)=2.5"
-    assert ".nodeset v(xdut.xlpf.xptat.ptat_r)=0.0549" in lines
-    assert lines[-1] == ".nodeset v(xdut.xlpf.x2)=0.26"
-    assert len(lines) == 5
-
-
-def test_nodesets_from_garbled_step_end():
-    with pytest.raises(MeasureError):
-        trim.nodesets_from_ic((CASES / "trim_step_end_garbled.txt").read_text())
-
-
-def test_nodesets_need_a_node():
-    with pytest.raises(MeasureError):
-        trim.nodesets_from_ic("* Intermediate Transient Solution\n")
-
-
 # Trim pins in the fixture
 
 def test_fixture_drives_the_code_bits():
