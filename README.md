@@ -144,6 +144,29 @@ for the logic. At m = 0.44 the THD row holds over the whole 0.6 to 0.85 V common
 full scale (m = 1, common mode 0.75 V) THD is -35.3 dB at slow_cold, -38.9 dB at tt and -42.5 dB
 at fast_hot, against the stretch row's -40 dB (extracted core).
 
+## Using the filter in a deck
+
+spice/ilotra_lpf.spice holds the top level, ilotra_lpf, with the ports above. It reads no parameter
+of its own and sets no option. Include it with the five leaf netlists that `make` writes into build/
+(build/lpf_core.extracted.spice for the drawn core) and the kit's ngspice models.
+
+spice/wire_loads.spice holds the estimated capacitance of the inter-block nets as the subcircuit
+ilotra_wire_loads, and the bench fixture places it by hierarchical name. Place it the same way if
+your netlist has nothing for those nets, and leave it out when your own extraction covers them, so
+that they are not counted twice.
+
+From an all-zero start, ngspice finds no operating point for the filter: with the gate lines vbp and
+vbpc at 0 V every PMOS source is fully on, and Newton's first steps go to NaN. Start it on the three
+bias lines, with X your instance of ilotra_lpf and VDD your supply in volts:
+
+```
+.nodeset v(X.vbp)={VDD-1.06} v(X.xlpf.vbpc)={VDD-1.25} v(X.xlpf.vbn)=0.74
+```
+
+These levels are within 60 mV of the live ones at every corner, and nothing closer is needed.
+benches/client.sp is such a deck, with nothing else added, and the own row client_fo holds its fo at
+every corner.
+
 ## Blocks
 
 | Block | Source | Function |
@@ -157,9 +180,7 @@ at fast_hot, against the stretch row's -40 dB (extracted core).
 
 Each leaf is an xschem schematic in xschem/, the source that you edit, with the reason for each
 size beside its device. `make` netlists the leaves into build/. spice/wire_loads.spice holds the
-estimated load of each inter-block net outside the core, and spice/op_guess.spice, written by
-scripts/make_op_guess.py from a start-up transient at each corner, gives ngspice operating-point
-guesses.
+estimated load of each inter-block net outside the core.
 
 ## Layout
 
@@ -215,12 +236,13 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 
 | Target | What it does |
 |---|---|
-| `make` | netlists the leaves, draws and extracts lpf_core, writes the operating-point guesses |
+| `make` | netlists the leaves, draws and extracts lpf_core, lists the leaves' inner nets for the fixture's start-up ramp |
 | `make layout` | draws build/lpf_core.gds |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core |
 | `make picture` | redraws doc/lpf_core.png |
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
+| `make robustness` | runs the ac bench over 16 seeds and the loops bench at tt, slow_cold and fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows; use `make -j2 robustness` |
 | `make test` | the tests that CI runs |
 | `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
@@ -237,9 +259,10 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | ripple | ripple_10k_pct, ripple_1m_pct | 50 mV tone on the supply at 10 kHz and at 1 MHz |
 | idle | idd_ua, offset_na | supply current from a transient at vid = 0; iout DC minus Io, with Io the drain current of the PTAT cell's MB |
 | startup | t90_us, output_t90_us | supply ramp 0 to VDD in 10 us from every node at zero, vdig 20 us later; time for the PTAT resistor voltage, and for iout, to stay above 90% of their values at the live operating point |
-| trim | fo_error_pct, code, fo_khz_000 to fo_khz_111 | command bench benches/trim.py: whole-filter ac at each of the eight codes, each reached by a step from code 000 with real edges on the pins; the code nearest 61 kHz |
+| trim | fo_error_pct, code, fo_khz_000 to fo_khz_111 | command bench benches/trim.py: whole-filter ac at each of the eight codes, with the code's pins high from the start of the fixture's supply ramp; the code nearest 61 kHz |
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
+| client | fo_khz, q | the top netlist alone in a plain deck, as an integrator writes it: op, then AC from vid to iout |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
 | budget | spice_error_db, snr_db, cross_term_db, td_match_db, split and source figures | command bench benches/budget.py: the noise budget at the corner's Io, UT and C against .noise of the whole filter |
 | model | fo_error_pct, fo_khz, q and the model's parameters | block runs for the parameters, the model's step response in Icarus, and the ac bench of the whole filter |
@@ -250,6 +273,14 @@ Every bench feeds the inputs through 1 kohm per pin and the supply through 10 oh
 pins from register outputs at code 000, and loads iout with the next stage: 1 kohm into 100 kohm to
 1.0 V, with 2 pF. benches/measure.py turns what the decks write into figures; tests/test_measure.py
 checks it on signals with known answers.
+
+The fixture also places the estimated wire loads, and it starts every bench from a supply ramp.
+Before the bench's own analyses, its control block ramps vdda from 0 V in 10 us through the source
+Vramp and runs 100 us from every node at zero, then gives the bench's operating point the node
+voltages at the end of that ramp as `.nodeset`, on the nets of ilotra_lpf_open and the inner nets of
+the four schematic leaves. benches/start_nodes.py lists those nets from the netlists into
+build/start_nodes.spice. A bench that places ilotra_lpf_open sets the parameter dut_open to 1, and
+one that ramps the supply itself, as the startup bench does, sets start_from_ramp to 0 first.
 
 ## Noise budget
 
