@@ -121,7 +121,7 @@ build/robustness/loops_%.log:
 	-@signoff sim signoff/ilotra.toml loops --corner $* -j 1 --out build/robustness/loops_$* > $@ 2>&1
 
 # Write the bench fixture's start-up ramp with the inner nets of the leaves
-build/start_nodes.spice: $(NETLISTS) benches/start_nodes.py
+build/start_nodes.spice: $(NETLISTS) build/lpf_core.extracted.spice benches/start_nodes.py
 	@python3 benches/start_nodes.py
 
 # Place and route the trim register and time it at slow and fast

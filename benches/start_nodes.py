@@ -9,9 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # Instances of ilotra_lpf_open and the leaves whose inner nets get a start value
-# The core's inner nets follow its ports closely and change with every extraction, so they are left
-# to ngspice.
-BLOCKS = {"xptat": "ptat_bias", "xbias": "bias_sources", "xinput": "vi_input", "xout": "out_mirror"}
+# The core's inner nets count too: without c4 and m9, Newton's iteration from the ramp's end failed
+# and gmin stepping decided the operating point. The core takes the nets that its schematic and its
+# extraction share, so that a run with either finds them.
+BLOCKS = {"xptat": "ptat_bias", "xbias": "bias_sources", "xinput": "vi_input", "xout": "out_mirror",
+          "xcore": "lpf_core"}
+CORE_VIEWS = ["lpf_core.spice", "lpf_core.extracted.spice"]
 
 # Nets of ilotra_lpf_open, by where each bench finds them
 # The closed filter joins pref to vbp, afb to a and vlift_sense to vlift inside ilotra_lpf; the
@@ -77,9 +80,13 @@ def start_nets(netlists):
     nets = [(f"start_{net}", f"xdut.{net}", net) for net in JOINED_NETS]
     nets += [(f"start_{net}", f"xdut.xlpf.{net}", f"xdut.{net}") for net in INNER_NETS]
     for instance, cell in BLOCKS.items():
-        if cell not in netlists:
+        views = netlists.get(cell)
+        if not views:
             raise NetlistError(f"no netlist of {cell}")
-        _, inner = subcircuit_nets(netlists[cell], cell)
+        shared = [subcircuit_nets(view, cell)[1] for view in views]
+        inner = [net for net in shared[0] if all(net in other for other in shared[1:])]
+        if not inner:
+            raise NetlistError(f"{cell}: its views share no inner net")
         for net in inner:
             if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
                 raise NetlistError(f"{cell}: net name '{net}' cannot be a parameter")
@@ -119,10 +126,11 @@ def main():
     arguments = parser.parse_args()
     netlists = {}
     for cell in BLOCKS.values():
-        path = arguments.build / f"{cell}.spice"
-        if not path.is_file():
-            sys.exit(f"missing {path}")
-        netlists[cell] = path.read_text()
+        for name in CORE_VIEWS if cell == "lpf_core" else [f"{cell}.spice"]:
+            path = arguments.build / name
+            if not path.is_file():
+                sys.exit(f"missing {path}")
+            netlists.setdefault(cell, []).append(path.read_text())
     try:
         nets = start_nets(netlists)
     except NetlistError as error:
