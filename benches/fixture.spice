@@ -15,7 +15,7 @@
 * Vramp subtracts the supply at time zero and rises to 0 V in 10 us, so the start-up ramp below
 * starts from a dead supply. It is 0 V at DC and in every run after that ramp.
 .param ramp_on=1
-Vramp supply supply_ramped dc 0 pwl(0 {-ramp_on*vdd} 10u 0)
+Vramp supply supply_ramped dc 0 pwl(0 {ramp_on*vdd} 10u 0)
 Rsupply supply_ramped vdda 10
 
 * Differential input through 1 kohm per pin

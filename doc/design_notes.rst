@@ -358,3 +358,67 @@ the bench, so each level also ran at both ends of the common-mode range, and the
 modulation = 1 joined the tone sweep. scripts/datasheet_plots.py now keeps only the run folders
 that the sweep alone names (tt_modulation_0.44, tt_tone_30000.0) and fails when none is left. The
 extra runs still cost simulation time, 10 of the 15 sine runs of the modulation sweep.
+
+Operating point from a dead start
+---------------------------------
+With the stored guesses turned off, the whole filter had no operating point at tt: dynamic gmin
+stepping failed, true gmin stepping stopped on a singular matrix at xinput.rm, and source stepping
+failed (the ac bench's deck at tt with op_guess = 0, extracted core). Newton's iteration alone,
+with gmin and source stepping off, turned every node to NaN in its first iteration. The smallest
+deck that does so is the x1 half source of bias_sources alone (XRPX1, MPX1A, MPX1B, MCX1A and MCX1B)
+with vdda, vbp, vbpc and x1 held at their tt levels: the same stack behind an ideal 500 kohm also
+goes to NaN, and three of its four PMOS converge. The other leaves alone, fed with ideal bias,
+converge by gmin stepping. The whole filter fails from zero because vbp and vbpc start at 0 V, which
+turns every PMOS source fully on. With only vbp, vbpc and vbn started near their levels
+(VDD - 1.06 V, VDD - 1.25 V and 0.74 V, up to 60 mV from the live values), dynamic gmin stepping
+converges in a few seconds at tt, slow_cold and fast_hot (client bench, fo 59.11, 48.88 and
+72.68 kHz).
+
+Where Newton's iteration fails, the operating point is decided by gmin stepping, and the stepping
+does not start from the guesses: it first loads every node with up to 1 mS and follows the solution
+down from there. Its path passes states in which M3 to M6 of vi_input are off and sp, rm and sn,
+with the inner nodes of R3 and R4, are held by gmin alone, and at tt seed 6 it stalled near
+4e-10 S (ngdebug trace). Whether the path gets through depends on the start to the last decimals,
+which is why the failing runs moved with the fourth decimal of the stored guesses. At fast_hot, a
+start from a 60 us supply ramp stopped on a singular matrix inside R3 (xinput.xr3.nr1#i2), while
+the same deck with 1 Gohm from rm to vssa converged (fo 72.654 kHz).
+M10, a 0.3u/50u NMOS from rm to vssa on vbn, now gives rm that path in the circuit. It draws
+5.7 nA (vi_input alone at its tt levels), half from each side, so the current into a moves by
+0.01 nA, and the same deck converges with it (fo 72.654 kHz, Q 2.057, ac bench at fast_hot,
+extracted core). The rows of the input stage hold at slow_cold, where they have the least margin:
+THD -57.49 dB at m = 0.44 (-57.52 and -57.49 dB at 0.6 and 0.85 V common mode), -35.28 dB at
+m = 1 as before, ripple 0.0156% at 10 kHz and 0.845% at 1 MHz (sine and ripple benches, signoff
+sim, extracted core).
+
+The stored guesses are gone. Before its own analyses, every bench now ramps the supply from zero
+for 100 us and starts its operating point from the node voltages at the end of that ramp, on the
+nets of the top level and the inner nets of the five leaves (94 nets). At tt and slow_cold Newton's
+iteration then converges at once, with no gmin stepping. The core's inner nets c4 and m9 are needed
+for that: with the other 92 nets alone, every run went through gmin stepping and tt seed 6 had no
+operating point (ac bench, 16 seeds), and with c4 and m9 added the same seed converged by Newton's
+iteration alone.
+
+At fast_hot Newton's iteration from the same start still fails. Every node voltage settles to within
+3e-8 V, the largest step being at the substrate nodes s1 of the PTAT cell's npn13G2, which flip
+between -3e-8 and +7e-10 V, and the iteration limit runs out; 400 iterations or abstol = 1e-11 do
+not change that (nominal ac deck, ngdebug). Those runs fall back on gmin stepping, with the
+outcome described above.
+
+Figures from `signoff sim signoff/ilotra.toml ac --samples 16` and the loops bench at each corner,
+run as in `make robustness` (extracted core, M10 in place, 94-net start):
+
+============  ==========================  =================  ===============  ===================
+Corner        Runs with an operating point fo, kHz           Q                loops, deg
+============  ==========================  =================  ===============  ===================
+tt            17 of 17                    57.33 to 60.90     1.965 to 2.207   75.43
+slow_cold     17 of 17                    47.41 to 50.35     1.944 to 2.197   71.82
+fast_hot      14 of 17 (seeds 4, 6, 10)   70.48 to 74.89     1.982 to 2.196   75.30 (68 s)
+============  ==========================  =================  ===============  ===================
+
+Seed 10 at fast_hot, one of the runs that the mismatch rows at the extremes need, is still without
+an operating point, and so are seeds 4 and 6. Every figure that was measured lies inside its row.
+The loops bench at fast_hot converged through gmin stepping and took 68 s in all.
+Two other starts were tried and rejected: ngspice's transient operating point with a 150 us supply ramp in a plain
+deck gave fo 98.07 kHz and Q 0.571 at tt, a state that is not the operating point, and a start on
+the 13 nets between blocks alone left the loops bench at fast_hot without the operating point of
+its first ac analysis.

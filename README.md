@@ -278,8 +278,9 @@ The fixture also places the estimated wire loads, and it starts every bench from
 Before the bench's own analyses, its control block ramps vdda from 0 V in 10 us through the source
 Vramp and runs 100 us from every node at zero, then gives the bench's operating point the node
 voltages at the end of that ramp as `.nodeset`, on the nets of ilotra_lpf_open and the inner nets of
-the four schematic leaves. benches/start_nodes.py lists those nets from the netlists into
-build/start_nodes.spice. A bench that places ilotra_lpf_open sets the parameter dut_open to 1, and
+the five leaves, so that Newton's iteration converges without gmin stepping at tt and slow_cold
+(design notes, "Operating point from a dead start"). benches/start_nodes.py
+lists those nets from the netlists into build/start_nodes.spice. A bench that places ilotra_lpf_open sets the parameter dut_open to 1, and
 one that ramps the supply itself, as the startup bench does, sets start_from_ramp to 0 first.
 
 ## Noise budget
