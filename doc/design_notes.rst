@@ -405,7 +405,10 @@ not change that (nominal ac deck, ngdebug). Those runs fall back on gmin steppin
 outcome described above.
 
 Figures from `signoff sim signoff/ilotra.toml ac --samples 16` and the loops bench at each corner,
-run as in `make robustness` (extracted core, M10 in place, 94-net start):
+run as in `make robustness` (extracted core, M10 in place, 94-net start). In these runs Vramp had
+the wrong sign, so the start-up transient began with vdda at twice the supply, falling to the
+supply in 10 us, rather than rising from 0 V. The operating points themselves are DC solutions and
+do not depend on that start, but which runs converge can:
 
 ============  ==========================  =================  ===============  ===================
 Corner        Runs with an operating point fo, kHz           Q                loops, deg
