@@ -418,9 +418,18 @@ slow_cold     17 of 17                    47.41 to 50.35     1.944 to 2.197   71
 fast_hot      14 of 17 (seeds 4, 6, 10)   70.48 to 74.89     1.982 to 2.196   75.30 (68 s)
 ============  ==========================  =================  ===============  ===================
 
-Seed 10 at fast_hot, one of the runs that the mismatch rows at the extremes need, is still without
-an operating point, and so are seeds 4 and 6. Every figure that was measured lies inside its row.
-The loops bench at fast_hot converged through gmin stepping and took 68 s in all.
+Seed 10 at fast_hot, one of the runs that the mismatch rows at the extremes need, was without an
+operating point in these runs, and so were seeds 4 and 6. Every figure that was measured lies inside
+its row.
+
+With Vramp corrected, fast_hot was run again (ac bench, 16 seeds, and loops): 14 of 17 runs have an
+operating point, seed 10 among them (fo 74.168 kHz, Q 2.141), and seeds 1, 13 and 14 have none.
+fo spans 71.31 to 74.89 kHz and Q 1.982 to 2.196 over the others. The loops bench gives 75.30
+degrees and takes 67 s. Which seeds fail changed with the start, so the fast_hot operating point
+still hinges on gmin stepping until Newton's iteration converges there from the ramp's end. The
+crossing ss, 2.75 V, 0 C has an operating point in all four benches with the corrected ramp
+(fo 48.892 kHz, Q 2.023, 75.70 degrees), and the startup bench at tt gives the same start-up times
+as before (8.84 and 35.55 us).
 Two other starts were tried and rejected: ngspice's transient operating point with a 150 us supply ramp in a plain
 deck gave fo 98.07 kHz and Q 0.571 at tt, a state that is not the operating point, and a start on
 the 13 nets between blocks alone left the loops bench at fast_hot without the operating point of
