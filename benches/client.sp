@@ -23,7 +23,10 @@ Vreference reference 0 1.0
 xfilter vdd 0 inp inn iout 0 0 0 ilotra_lpf
 
 * Start the operating point on the three bias lines
-.nodeset v(xfilter.vbp)={vdd-1.06} v(xfilter.xlpf.vbpc)={vdd-1.25} v(xfilter.xlpf.vbn)=0.74
+.nodeset v(xfilter.vbp)={vdd-1.06} v(xfilter.xlpf.vbpc)={vdd-1.43} v(xfilter.xlpf.vbn)=0.74
+.nodeset v(xfilter.vlift)=0.3 v(xfilter.xlpf.x2)=0.3 v(xfilter.a)=0.86 v(xfilter.xlpf.x1)=0.86
+.nodeset v(xfilter.xlpf.b5)=0.9 v(xfilter.xlpf.c6)=1.13 v(xfilter.xlpf.h)=1.38 v(xfilter.xlpf.b)=1.41
+.nodeset v(xfilter.xlpf.ccol)=1.43 v(xfilter.xlpf.vcas)=2.08 v(xfilter.xlpf.xcore.c4)=0.85 v(xfilter.xlpf.xcore.m9)=0.85
 
 .save i(vsense)
 
@@ -33,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-ac dec 100 1k 1Meg
+ac dec 100 1k 100Meg
 let hout = i(vsense)
 wrdata ac.txt hout
 .endc

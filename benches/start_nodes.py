@@ -23,10 +23,10 @@ INNER_NETS = ["vbpc", "vbn", "vcas", "b", "x1", "h", "b5", "x2", "ccol", "c6"]
 JOINED_NETS = ["vbp", "a", "vlift"]
 
 # Ramp: the supply rises in 10 us, the bias is live by about 20 us and the output settles by about
-# 45 us at every crossing. The step is at most 10 ns because the core wakes up sharply near 19 us
-# at tt. A 60 us ramp left fast_hot's operating point without convergence before M10 was added to
-# vi_input.
-RAMP = "tran 10n 100u 0 10n uic"
+# 45 us at every crossing, so 60 us ends inside the operating point's basin. A 50 ns maximum step
+# gives the same operating points as 10 ns did, in a third of the run time. A 60 us ramp left
+# fast_hot's operating point without convergence before M10 was added to vi_input.
+RAMP = "tran 50n 60u 0 50n uic"
 
 
 class NetlistError(Exception):

@@ -58,10 +58,11 @@ ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,slow_devices_fast_passives,fast_
 Results
 -------
 
-The last run, after the start-up change below (extracted core, `make crossings`). The limits are
-the rows of signoff/ilotra.toml: fo 45 to 80 kHz, Q 1.7 to 2.4, supply current at most 45 uA (a tt
-row, printed here for reference), both start-up times at most 50 us, phase margin at least 45
-degrees. The startup bench also ran at 2.25 V and 85 C at each crossing, for the row
+The last run, from `make robustness` after the supply-ramp start replaced the stored guesses and
+after the larger Q1 to Q6 and the lower vbpc (extracted core, `make crossings`). The limits are the
+rows of signoff/ilotra.toml: fo 45 to 80 kHz, Q 1.7 to 2.4, supply current at most 45 uA (a tt row,
+printed here for reference), both start-up times at most 50 us, phase margin at least 45 degrees.
+The startup bench also ran at 2.25 V and 85 C at each crossing, for the row
 output_startup_low_hot.
 
 .. list-table::
@@ -76,53 +77,52 @@ output_startup_low_hot.
      - Output t90, us
      - Phase margin, deg
    * - ss_high_cold
-     - 48.892
-     - 2.0230
-     - 18.973
-     - 8.4788
-     - 40.327
-     - 75.70
+     - 48.720
+     - 2.0141
+     - 18.954
+     - 8.4528
+     - 40.263
+     - 77.28
    * - ss_low_hot
-     - 47.808
-     - 1.9907
-     - 24.436
-     - 10.268
-     - 42.620
-     - 70.27
+     - 47.602
+     - 1.9848
+     - 24.414
+     - 10.254
+     - 42.426
+     - 78.04
    * - ff_low_hot
-     - 72.608
-     - 2.0561
-     - 30.187
-     - 10.582
-     - 31.528
-     - 74.164
+     - 72.270
+     - 2.0510
+     - 30.161
+     - 10.239
+     - 31.394
+     - 75.95
    * - ff_high_cold
-     - 73.514
-     - 2.0626
-     - 23.261
-     - 7.7654
-     - 29.571
-     - 76.556
+     - 73.226
+     - 2.0538
+     - 23.239
+     - 7.7620
+     - 29.488
+     - 69.55
    * - slow_devices_fast_passives
-     - 72.655
-     - 2.0156
-     - 22.891
-     - 9.6879
-     - 31.783
-     - 64.362
+     - 72.297
+     - 2.0088
+     - 22.868
+     - 9.6824
+     - 31.722
+     - 76.44
    * - fast_devices_slow_passives
-     - 48.926
-     - 2.0631
-     - 24.956
-     - 8.2463
-     - 40.137
-     - 77.967
+     - 48.749
+     - 2.0560
+     - 24.934
+     - 8.2394
+     - 40.000
+     - 71.72
 
-Every figure meets its row. The ss_high_cold row comes from a later run of that crossing alone,
-after the fixture's start-up ramp replaced the stored guesses (`signoff sim crossings/crossings.toml
-ac idle startup loops --corner ss_high_cold --samples 0`); its startup bench at 2.25 V and 85 C gave
-a bias t90 of 10.268 us and an output t90 of 42.626 us. In the run of the other rows, the stored
-guesses left ss_high_cold without an operating point in all four benches.
+Every crossing now has an operating point in all four benches, and every figure meets its row. The
+same run gives stopband_db -55.47 dB at slow_devices_fast_passives, the least margin of the rows it
+prints, and sat_margin 51.6 mV at the same crossing. output_startup_low_hot is longest at ss
+(42.43 us at 2.25 V and 85 C).
 
 Earlier runs
 ------------
@@ -136,3 +136,8 @@ ss_low_hot an output t90 of 50.388 us, over the 50 us row (bias t90 20.013 us). 
 gave output t90 of 34.87 to 46.552 us. The cause was the slow cascode gate line vbpc in ptat_bias,
 now pulled down by its own start-up kick (doc/design_notes.rst, "Bias held off by the slow cascode
 line"); the case stays as the own row output_startup_low_hot at 2.25 V and 85 C at every corner.
+
+The third run, the last with stored guesses, had no operating point at ss_high_cold in any of the
+four benches, while the run before it, with guesses that differed only in the fourth decimal, had
+converged there (fo 48.892 kHz, Q 2.023, 75.7 degrees). The supply-ramp start of the bench fixture
+replaced the guesses (doc/design_notes.rst, "Operating point from a dead start").

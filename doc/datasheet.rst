@@ -200,6 +200,11 @@ tt (000, 59.09 kHz) and 1.7% at fast_hot (101, 59.94 kHz), against the 10% of th
 One step moves fo by 5.7% to 8.8%, so a part whose untrimmed fo lets 61 kHz fall inside its code
 range can be trimmed to within about half a step.
 
+The table above comes from the run before Q1 to Q6 were enlarged and vbpc was lowered. In the
+latest whole signoff run the best code gives 0.91% at slow_cold (011, 61.56 kHz) and 3.51% at tt
+(000, 58.86 kHz). At fast_hot the trim bench found no operating point at code 111, so that corner
+has no figure in that run, and signoff/pending lists it.
+
 .. figure:: trim.png
 
    fo against trim code at the three corners, from the trim bench (signoff sim trim, extracted
@@ -224,35 +229,36 @@ the ac bench against 61 kHz. Both are at code 000.
      - Cutoff error from 61 kHz
    * - slow_cold
      - 0.827
-     - -0.93
-     - 48.634
-     - -20.3%
+     - -4.13
+     - 48.690
+     - -20.2%
    * - tt
      - 1.002
-     - -3.47
-     - 58.804
-     - -3.6%
+     - -7.13
+     - 58.858
+     - -3.5%
    * - fast_hot
      - 1.334
-     - -7.29
-     - 72.279
-     - +18.5%
+     - -11.50
+     - 72.316
+     - +18.6%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
-     - -132 to +96, sigma 65.5
-     - 56.169 to 61.173
-     - -7.9% to +0.3%
+     - -98.6 to +123.7, sigma 58.1
+     - 55.872 to 60.782
+     - -8.4% to -0.4%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
-``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way.
-Without mismatch the offset stays within 8 nA. Over the 16 seeds its sigma is 65.5 nA, 6.5% of
-Io. Most of it is the IS mismatch of Q1 to Q6, which scales the DC gain. Q1 to Q4 have 32
-instances each and Q5 and Q6 have 8, because more capacitance at b5 and c6 would raise the
-stopband. The next largest share, about 30 nA, is the mismatch of the Q7 to Q10 areas, which
-sets c. The corner spread of fo, about -20% to +19%, is what the trim corrects.
+``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way,
+both in the whole signoff run of the README (extracted core). Without mismatch the offset stays
+within 12 nA. Over the 16 seeds its sigma is 58.1 nA, 5.8% of Io. Most of it is the IS mismatch of
+Q1 to Q6, which scales the DC gain. Q1 to Q4 have 32 instances each and Q5 and Q6 have 8, because
+more capacitance at b5 and c6 would raise the stopband. The next largest share, about 30 nA, is the
+mismatch of the Q7 to Q10 areas, which sets c. The corner spread of fo, about -20% to +19%, is what
+the trim corrects.
 
-The table below splits the offset spread by device group, for the core as it was before Q1 to Q6 were enlarged, with four instances each. Each run keeps the mismatch of one group
-and turns it off in every other device through the kit's instance parameter mm_ok=0. The figures
+The table below splits the offset spread by device group, for the core as it was before Q1 to Q6
+were enlarged, with four instances each. Each run keeps the mismatch of one group and turns it off in every other device through the kit's instance parameter mm_ok=0. The figures
 come from ``make spread`` (scripts/spread.py), which runs the idle bench through ``signoff sim``
 over 16 seeds at tt on the extracted core with the other four blocks as schematics. The core's
 npn13G2 are sorted into Q1 to Q6 and Q7 to Q10 by their nets in the extracted netlist.
@@ -400,7 +406,7 @@ the input range that the core takes at node a, so the first section's iout can r
 section's vi_input. Note that iout is sourced by a PMOS mirror while node a must have its current
 sunk, so a 1:1 NMOS mirror has to sit between them. Both sections must run from one PTAT cell, or from two cells at the same trim
 code, because the second section reads any difference between the first's DC output and its own
-Io as an input offset. With the mismatch offset of the table above (sigma 65.5 nA at tt), that
+Io as an input offset. With the mismatch offset of the table above (sigma 58.1 nA at tt), that
 difference is the main DC error of a cascade.
 
 Trim register
@@ -526,7 +532,7 @@ estimate and take the whole filter's .noise figures from the noise section.
 
 The figures come from ``signoff sim signoff/ilotra.toml model`` at each corner (model, with
 parameters from block runs on the extracted core and schematic blocks). With 56 um capacitor units,
-the planted capacitor fault, the model gives 96.82 kHz at fast_hot against 95.83 kHz on the
+the planted capacitor fault, the model gives 96.54 kHz at fast_hot against 95.19 kHz on the
 transistors, outside the model's own 45 to 80 kHz row.
 
 The model's Q is set by a, b and c alone, so it reads 1.995 at every corner against 2.02 to 2.06 on

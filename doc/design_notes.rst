@@ -303,7 +303,7 @@ source outside the core is the 2 Io sink at x2 (0.416 nA), whose white level of 
 
 The gains below are taken from that split, as the total with one source removed.
 
-=====================================  
+=====================================  ==============
 Change                                 SNR gain at tt
 =====================================  ==============
 x2 sink silent                         0.53 dB
@@ -500,13 +500,13 @@ the wrong sign, so the start-up transient began with vdda at twice the supply, f
 supply in 10 us, rather than rising from 0 V. The operating points themselves are DC solutions and
 do not depend on that start, but which runs converge can:
 
-============  ==========================  =================  ===============  ===================
-Corner        Runs with an operating point fo, kHz           Q                loops, deg
-============  ==========================  =================  ===============  ===================
-tt            17 of 17                    57.33 to 60.90     1.965 to 2.207   75.43
-slow_cold     17 of 17                    47.41 to 50.35     1.944 to 2.197   71.82
-fast_hot      14 of 17 (seeds 4, 6, 10)   70.48 to 74.89     1.982 to 2.196   75.30 (68 s)
-============  ==========================  =================  ===============  ===================
+============  ============================  =================  ===============  ===================
+Corner        Runs with an operating point  fo, kHz            Q                loops, deg
+============  ============================  =================  ===============  ===================
+tt            17 of 17                      57.33 to 60.90     1.965 to 2.207   75.43
+slow_cold     17 of 17                      47.41 to 50.35     1.944 to 2.197   71.82
+fast_hot      14 of 17 (seeds 4, 6, 10)     70.48 to 74.89     1.982 to 2.196   75.30 (68 s)
+============  ============================  =================  ===============  ===================
 
 Seed 10 at fast_hot, one of the runs that the mismatch rows at the extremes need, was without an
 operating point in these runs, and so were seeds 4 and 6. Every figure that was measured lies inside
@@ -520,7 +520,52 @@ still hinges on gmin stepping until Newton's iteration converges there from the 
 crossing ss, 2.75 V, 0 C has an operating point in all four benches with the corrected ramp
 (fo 48.892 kHz, Q 2.023, 75.70 degrees), and the startup bench at tt gives the same start-up times
 as before (8.84 and 35.55 us).
+
 Two other starts were tried and rejected: ngspice's transient operating point with a 150 us supply ramp in a plain
 deck gave fo 98.07 kHz and Q 0.571 at tt, a state that is not the operating point, and a start on
 the 13 nets between blocks alone left the loops bench at fast_hot without the operating point of
 its first ac analysis.
+
+With the larger Q1 to Q6 and the lower vbpc merged, the ac bench over 16 seeds at fast_hot still
+left 2 runs without an operating point (seeds 6 and 15, 100 us ramp at a 10 ns step, signoff sim).
+The ramp cost about 55 s of every bench run, which would have taken CI past 20 minutes. A 60 us ramp
+at a 50 ns maximum step gives the same ac response to within 4e-6 at slow_cold (nominal and seed 3)
+and tt, and the ac run at slow_cold takes 9 s instead of about a minute (one thread, hand runs of
+the signoff decks). With it, seed 6 at fast_hot reaches its operating point through true gmin
+stepping (peak gain 2.199 of DC at 70.8 kHz). A hand run of seed 15 with `.option rshunt=1e12`
+also converged, and one of seed 6 did not; rshunt is not used. The start-up bench at slow_cold
+gives the same t90 (9.81 and 41.94 us) after the shorter ramp. The figures of the 48 runs after
+this change are under "Robustness runs" below.
+
+Client deck start
+-----------------
+The client deck started from three nodesets (vbp, vbpc and vbn) reached its operating point at
+every corner before the lower vbpc and the larger Q1 to Q6 were merged. After the merge the same
+deck had no operating point at any corner in the whole signoff run: the vbpc guess of VDD - 1.25 V
+was 0.18 V above the new level, and the measure also needed the sweep to reach 30 MHz for
+stopband_db. With vbpc at VDD - 1.43 V and the sweep to 100 MHz, tt still failed (dynamic and true
+gmin stepping, then source stepping). Adding the ten lines between the blocks left slow_cold without
+an operating point. Adding the core's inner nets c4 and m9 as well, which the bench fixture had
+also needed, gave fo 58.88, 48.71 and 72.35 kHz at tt, slow_cold and fast_hot (signoff sim client),
+each through dynamic gmin stepping. The client row is met, but a plain deck still depends on gmin
+stepping, so the README tells an integrator to fall back on a supply ramp.
+
+Robustness runs
+---------------
+`make robustness` ran on the merged design (extracted core, other blocks as schematics, 60 us ramp
+at a 50 ns step, make -j4, 17 min 7 s). No stored guesses remain, so it has no perturbed reruns.
+
+=========================  ================  =================  ===============  ==============
+Runs                       With an op point  fo, kHz            Q                Loops, deg
+=========================  ================  =================  ===============  ==============
+ac, tt, 16 seeds           17 of 17          55.87 to 60.78     1.920 to 2.150
+ac, slow_cold              17 of 17          46.21 to 50.30     1.891 to 2.135
+ac, fast_hot               16 of 17          68.66 to 74.64     1.948 to 2.146
+loops, three corners       3 of 3                                                74.57 to 77.94
+crossings, four benches    30 of 30          47.60 to 73.23     1.985 to 2.056   69.55 to 78.04
+=========================  ================  =================  ===============  ==============
+
+Seed 4 at fast_hot has no operating point: dynamic and true gmin stepping and source stepping fail
+from the ramp's end, as in the whole signoff run. Every fast_hot run goes through gmin stepping
+(17 of 17 ac runs in the whole run), while none at tt or slow_cold does, so the fast_hot mismatch
+rows stay pending with their figures. Every figure that was measured lies inside its row.

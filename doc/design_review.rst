@@ -310,6 +310,95 @@ The reader's operating points of that first netlist (schematic, code 000):
        bench with ngspice's KLU solver, outside CI, gave 75.30 degrees.
      - core_loops
 
+Findings on the drawn core
+--------------------------
+
+The review of the drawn core (*Ilotra design review*, section "Review of the drawn core", findings
+19 to 25) reran the benches, a plain client deck and a sweep to 100 MHz outside CI. Each row below
+is one of those findings, numbered on from the rows above, with its figure after the fix. Figures
+marked *whole run* come from one `signoff run signoff/ilotra.toml` of the merged design (extracted
+core, the other four blocks as schematics); the others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and figure after it
+     - Covered by
+   * - 32
+     - (19) Five sign-off items and one crossing had no operating point (loops at fast_hot, ac
+       seed 10 at fast_hot, ss at 2.75 V and 0 C), and which run failed moved with the fourth
+       decimal of the stored guesses.
+     - serious
+     - The stored guesses are gone. Every bench ramps the supply from zero for 60 us and starts
+       its operating point from the end state on 94 nets. core_loops gives 76.21, 77.94 and 74.57
+       degrees at tt, slow_cold and fast_hot (whole run), and seed 10 at fast_hot converges. Seed 4
+       of 16 at fast_hot still has no operating point, so the four mismatch rows at the extremes
+       stay pending with their figures. Newton's iteration converges at once at tt and slow_cold,
+       while at fast_hot it still falls back on gmin stepping (0 of 17 ac runs at tt and at
+       slow_cold used gmin stepping, 17 of 17 at fast_hot, whole run; design notes, "Operating point from
+       a dead start").
+     - core_loops; the four mismatch rows; `make robustness`
+   * - 33
+     - (20) The top netlist read the bench parameters vdd, vcm and op_guess and included the
+       guesses and the wire loads, so a plain client deck stopped on "Undefined parameter [vcm]".
+     - serious
+     - spice/ilotra_lpf.spice defines and reads no parameter and includes nothing. The wire loads
+       are the subcircuit ilotra_wire_loads, which the bench fixture places by hierarchical name.
+       The client deck gives fo 58.88, 48.71 and 72.35 kHz at tt, slow_cold and fast_hot
+       (`signoff sim signoff/ilotra.toml client`), with the nodesets that the README gives.
+     - client_fo
+   * - 34
+     - (21) From a zero start sp, rm and sn of vi_input formed an island held by gmin alone, and
+       the operating point failed at tt with a singular matrix at xinput.rm.
+     - serious
+     - M10, a 0.3u/50u NMOS on vbn, gives rm a DC path of about 6 nA, shared by both sides. The
+       singular matrix at rm is gone. A plain deck still reaches its operating point through gmin
+       stepping, so the README lists 15 nodesets and tells the integrator to fall back on a supply
+       ramp.
+     - client_fo
+   * - 35
+     - (22) The response rose above 2 MHz to -42.8 dB (re DC) at 10 MHz at tt, through 10.6 fF
+       between the rails b and b5 and through vlift, which b5 did not follow.
+     - serious
+     - The core's rails are reordered so that b runs beside no node that it disturbs, CBX
+       (7.35 pF) ties b5 to x2, and vlift has 36 pF to vssa from the dummy ring's top plates and
+       CDEC, with Metal3 strips on vlift under CBX and the ends of the b5 and x2 rails. Q1 to Q4 are
+       32 instances each and Q5 and Q6 eight, because more at b5 and c6 raised the floor.
+       stopband_db is -59.26, -60.91 and -56.99 dB at tt, slow_cold and fast_hot (whole run).
+       LVS, DRC and core_q are clean in `signoff run signoff/lpf_core.toml`.
+     - stopband
+   * - 36
+     - (23) At slow_cold every PMOS source on vbp ran at Vds 0.117 V against Vdsat 0.130 V, and the
+       x1 half source ran in triode.
+     - serious
+     - vbpc is 0.16 to 0.21 V lower (RC in ptat_bias at 1.6 units), the x1 half source is one
+       20u/10u main under one 20u/10u cascode, and the output mirror's mains are 6u/3.5u. The
+       idle bench gives sat_margin 62.2, 55.5 and 78.0 mV at tt, slow_cold and fast_hot (whole
+       run), with the x2 sinks and MNREF now smallest. The 1 MHz ripple did not move with this
+       change alone (0.848% at slow_cold), so it was not the sources' output resistance that set
+       it. With the core's vlift decoupling it is 0.50% at slow_cold (whole run).
+     - sat_margin; ripple_1m
+   * - 37
+     - (24) The output DC error over 16 seeds at tt spanned -273 to +361 nA, sigma 166 nA.
+     - serious
+     - `make spread` split it by device group: Q1 to Q6 gave a sigma of 166 nA, Q7 to Q10
+       30 nA, every outer block under 10 nA (datasheet, offset section). Q1 to Q4 went from 4 to
+       32 instances and Q5 and Q6 to 8, in common-centroid columns. Over the 16 seeds the offset
+       spans -98.6 to +123.7 nA, sigma 58.1 nA (whole run).
+     - offset_mismatch
+   * - 38
+     - (25) benches/core.sp typed the ccol, vlift and c6 levels of each corner, and the model's
+       noise densities came from one tt run.
+     - minor
+     - The core bench takes its levels from a replica of the filter's bias in the bench (core_q
+       moved by under 0.002). The model section of the README and datasheet states that the
+       model's block noise densities are the tt fit at every corner. XMSU is left as it is.
+     - core_q; model
+
 Budget of the mismatch
 ----------------------
 

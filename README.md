@@ -28,52 +28,59 @@ Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the
 (lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
 other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
-The model, noise budget, logic and flow rows name their own view in the last column.
+The model, noise budget, logic and flow rows name their own view in the last column. The client
+row comes from `signoff sim signoff/ilotra.toml client` after that run, once its nodesets were
+set for the lower vbpc, and the four open mismatch rows give the seeds of that run that have a
+value.
 signoff/pending lists every open row. doc/datasheet.rst holds the same figures in its results
 table (doc/results.rst, written by `make results`).
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
-| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.861 kHz at slow_cold | 48.861 to 72.654 | met, extracted core |
-| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0219 at slow_cold | 2.0219 to 2.0567 | met, extracted core |
-| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 56.454 kHz at tt sample 13 | 56.454 to 61.327 | met, extracted core |
-| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 2.2232 at tt sample 15 | 1.9956 to 2.2232 | met, extracted core |
+| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.69 kHz at slow_cold | 48.69 to 72.316 | met, extracted core |
+| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0132 at slow_cold | 2.0132 to 2.0517 | met, extracted core |
+| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 55.872 kHz at tt sample 12 | 55.872 to 60.782 | met, extracted core |
+| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 1.92 at tt sample 1 | 1.92 to 2.1497 | met, extracted core |
 | Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0247 at tt | 1.0247 | met, extracted core |
 | Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0368 at slow_cold | 1.0159 to 1.0368 | met, extracted core |
-| THD at m = 0.44, 10 kHz | at most -40 dB | -57.501 dB at slow_cold | -62.591 to -57.501 | met, extracted core |
-| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2448 V at fast_hot | 1.2448 | met, extracted core |
-| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.5119 nA at fast_hot | 1.0157 to 1.5119 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.015552 % of full scale at slow_cold | 0.01327 to 0.015552 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.84505 % of full scale at slow_cold | 0.48054 to 0.84505 | met, extracted core |
-| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.806 uA at tt | 22.806 | met, extracted core |
-| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8159 us at slow_cold | 8.6611 to 9.8159 | met, extracted core |
-| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.017 dB at slow_cold | -9.7163 to -9.017 | met, extracted core |
-| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 71.82 deg at slow_cold (75.43 at tt) | fast_hot has no value | open: no operating point at fast_hot, extracted core |
-| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.71037 % at slow_cold | 0.62025 to 0.71037 | met, model against the extracted core |
-| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.2008 dB at fast_hot | 0.1758 to 0.2008 | met, budget estimate against the extracted core |
+| THD at m = 0.44, 10 kHz | at most -40 dB | -56.431 dB at slow_cold | -61.381 to -56.431 | met, extracted core |
+| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2449 V at fast_hot | 1.2449 | met, extracted core |
+| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.4959 nA at fast_hot | 1.0024 to 1.4959 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.022294 % of full scale at slow_cold | 0.016356 to 0.022294 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.50151 % of full scale at slow_cold | 0.31847 to 0.50151 | met, extracted core |
+| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.784 uA at tt | 22.784 | met, extracted core |
+| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8094 us at slow_cold | 8.4801 to 9.8094 | met, extracted core |
+| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.0949 dB at slow_cold | -9.7698 to -9.0949 | met, extracted core |
+| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 74.572 deg at fast_hot | 74.572 to 77.942 | met, extracted core |
+| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.96409 % at slow_cold | 0.83963 to 0.96409 | met, model against the extracted core |
+| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.1516 dB at slow_cold | 0.1362 to 0.1516 | met, budget estimate against the extracted core |
 | Failures of the self-checking trim logic bench and reset test | at most 0 | 0 | 0 | met, RTL and model in Icarus |
 | Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | 0.2354 ns (hold, fast) | | met, routed trim register |
 | Routing and antenna violations of the trim logic | at most 0 | 0 | | met, routed trim register |
-| SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.208 kHz at slow_cold | 49.208 to 73.105 | met, model |
-| SNR at m = 0.44, noise budget | at least 50 dB | 47.9 dB at tt | | missed, stretch row, budget estimate |
-| fo error from 61 kHz after trim at the best code | at most 10 % | 3.1284 % at tt | 1.2914 to 3.1284 | met, stretch row, extracted core |
-| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.67 kHz at slow_cold | 46.67 to 75.42 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
-| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.971 at slow_cold | 1.971 to 2.213 (fast_hot: 15 of 16 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
-| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.75 kHz at slow_cold | 45.75 to 77.17 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
-| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.849 at slow_cold | 1.849 to 2.209 (fast_hot: 15 seeds) | open: seed 10 at fast_hot has no operating point, extracted core |
-| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.40731 V at slow_cold | 0.40731 to 0.48794 | met, extracted core |
-| THD at m = 1, 10 kHz | at most -40 dB | -35.276 dB at slow_cold | -42.54 to -35.276 | missed, stretch row, extracted core |
-| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 42.015 us at slow_cold | 30.093 to 42.015 | met, extracted core |
-| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.62 us at slow_cold temp=85 vdd=2.25 | 31.528 to 42.62 | met, extracted core |
-| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -57.498 dB at slow_cold vcm=0.85 | -62.822 to -57.498 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.015554 % of full scale at slow_cold vcm=0.85 | 0.013271 to 0.015554 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.84508 % of full scale at slow_cold vcm=0.85 | 0.48052 to 0.84508 | met, extracted core |
+| SNR at m = 0.44, noise budget | at least 50 dB | 48.01 dB at tt | | missed, stretch row, budget estimate |
+| fo error from 61 kHz after trim at the best code | at most 10 % | 3.5108 % at tt | 0.91254 to 3.5108 (fast_hot: no operating point at code 111) | open, stretch row, extracted core |
+| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.707 kHz at slow_cold | 48.707 to 72.345 (signoff sim client, after the whole run) | met, extracted core |
+| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.21 kHz at slow_cold | 46.21 to 74.64 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
+| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.891 at slow_cold | 1.891 to 2.146 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
+| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.58 kHz at slow_cold | 45.58 to 77.27 (fast_hot: 15 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
+| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.832 at slow_cold | 1.832 to 2.233 (fast_hot: 15 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
+| Largest gain from vid to iout from 3 to 30 MHz, relative to the gain at 1 kHz | at most -55 dB | -56.992 dB at fast_hot | -60.908 to -56.992 | met, extracted core |
+| Output DC error iout - Io, idle, over fixed-seed mismatch at typical, every seed | at least -250, at most 250 nA | 123.74 nA at tt sample 8 | -98.649 to 123.74 | met, extracted core |
+| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.43247 V at fast_hot | 0.43247 to 0.5377 | met, extracted core |
+| THD at m = 1, 10 kHz | at most -40 dB | -34.965 dB at slow_cold modulation=1 | -41.541 to -34.965 | missed, stretch row, extracted core |
+| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point | at least 50 mV | 55.548 mV at slow_cold | 55.548 to 77.969 | met, extracted core |
+| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 41.94 us at slow_cold | 29.99 to 41.94 | met, extracted core |
+| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.426 us at slow_cold temp=85 vdd=2.25 | 31.393 to 42.426 | met, extracted core |
+| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -56.433 dB at slow_cold vcm=0.6 | -61.807 to -56.433 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.022295 % of full scale at slow_cold vcm=0.85 | 0.016357 to 0.022295 | met, extracted core |
+| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.50153 % of full scale at slow_cold vcm=0.85 | 0.31846 to 0.50153 | met, extracted core |
+| SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.16 kHz at slow_cold | 49.16 to 72.923 | met, model |
 
 The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS match, and core_q
 (Q of the extracted core fed by bench sources at Io = 1 uA, at least 1.7, at most 2.4) 1.9429 at
 tt, 1.9266 at slow_cold and 1.9513 at fast_hot; its planted layout fault is caught by LVS. The
 planted faults of signoff/ilotra.toml are caught too: one C2 row short gives Q 1.41 at slow_cold,
-56 um capacitor units give fo 95.8 kHz at fast_hot on the extracted core and 96.8 kHz from the
+56 um capacitor units give fo 95.2 kHz at fast_hot on the extracted core and 96.5 kHz from the
 model, and the trim register with its two low bits crossed gives 10 logic bench failures.
 
 ## Model and trim logic
@@ -92,7 +99,7 @@ its ratios on ptat_bias, UT as delta-VBE/ln 8 of the PTAT pair, C1 and C2 from t
 capacitors alone, k from a DC run of the core at Io = 1 uA, the supply coupling from an ac run of the
 whole filter, and the noise density from the noise budget. It then reads fo and Q from the model's
 step response and compares fo with the whole filter's ac bench. It never sets a parameter from that
-result. The figures below come from `signoff sim signoff/ilotra.toml model --corner X` on the
+result. The figures below come from the model bench in the whole signoff run of the results table, on the
 extracted core. The noise density from the budget was 3.19 pA/rtHz at tt in the same run.
 The density comes from `model/noise_budget.py density`, which scales the core's shot noise with
 the corner's Io, UT and C but takes every other block's noise from the sources in
@@ -102,12 +109,12 @@ model's noise is therefore an estimate that holds the tt block densities; the bu
 
 | Corner | Io | UT | C1, C2 | k | Model fo, Q | Transistor fo, Q | fo error |
 |---|---|---|---|---|---|---|---|
-| tt | 1.0018 uA | 26.413 mV | 100.87, 100.78 pF | 0.9933 | 59.473 kHz, 1.995 | 59.092 kHz, 2.043 | 0.64 % |
-| slow_cold | 0.8273 uA | 23.909 mV | 110.85, 110.75 pF | 0.9900 | 49.208 kHz, 1.996 | 48.861 kHz, 2.022 | 0.71 % |
-| fast_hot | 1.3344 uA | 31.841 mV | 90.91, 90.81 pF | 0.9957 | 73.105 kHz, 1.995 | 72.654 kHz, 2.057 | 0.62 % |
+| tt | 1.0018 uA | 26.413 mV | 100.94, 100.95 pF | 0.9929 | 59.377 kHz, 1.999 | 58.858 kHz, 2.037 | 0.88 % |
+| slow_cold | 0.8273 uA | 23.909 mV | 110.91, 110.92 pF | 0.9901 | 49.160 kHz, 1.999 | 48.690 kHz, 2.013 | 0.96 % |
+| fast_hot | 1.3344 uA | 31.841 mV | 90.97, 90.98 pF | 0.9946 | 72.923 kHz, 1.998 | 72.316 kHz, 2.052 | 0.84 % |
 
 The model row model_fo_range holds the model's fo between 45 and 80 kHz. With 56 um capacitor
-units (the planted fault) the model gives 96.82 kHz at fast_hot against 95.83 kHz on the
+units (the planted fault) the model gives 96.54 kHz at fast_hot against 95.19 kHz on the
 transistors, so the circuit fault moves the model out of range.
 
 rtl/ilotra_trim.sv is the trim register on vdig. Codes are two's complement: 011 (+3) raises Io
@@ -124,8 +131,8 @@ most and 100 (-4) lowers it most.
 The logic bench (benches/logic.py) runs two Icarus testbenches. tests/logic/tb_trim.sv checks that
 trim has no X or Z and reads 000 in and after reset, writes every code from -4 to +3, and requires
 each step up to raise the model's fo by 3% to 12% (the tt ratios step by 5.7% to 8.8%).
-tests/logic/tb_model_tt.sv holds the model's tt fo and Q within 5% of the last whole sign-off run
-at tt (59.09 kHz and 2.043, extracted core) and checks its noise against its density. The planted
+tests/logic/tb_model_tt.sv holds the model's tt fo and Q within 5% of an earlier whole sign-off run
+at tt (59.09 kHz and 2.043, extracted core; the latest gives 58.86 kHz and 2.037) and checks its noise against its density. The planted
 fault tests/faults/trim_bit_order.patch crosses the two low bits and gives 10 failures.
 
 flow/run.sh takes the register through the stock ihp-sg13g2 OpenROAD flow into build/flow, with
@@ -161,16 +168,23 @@ your netlist has nothing for those nets, and leave it out when your own extracti
 that they are not counted twice.
 
 From an all-zero start, ngspice finds no operating point for the filter: with the gate lines vbp and
-vbpc at 0 V every PMOS source is fully on, and Newton's first steps go to NaN. Start it on the three
-bias lines, with X your instance of ilotra_lpf and VDD your supply in volts:
+vbpc at 0 V every PMOS source is fully on, and Newton's first steps go to NaN. Start it on the bias
+lines, the lines between the blocks and two inner nets of the core, with X your instance of
+ilotra_lpf and VDD your supply in volts:
 
 ```
-.nodeset v(X.vbp)={VDD-1.06} v(X.xlpf.vbpc)={VDD-1.25} v(X.xlpf.vbn)=0.74
+.nodeset v(X.vbp)={VDD-1.06} v(X.xlpf.vbpc)={VDD-1.43} v(X.xlpf.vbn)=0.74
+.nodeset v(X.vlift)=0.3 v(X.xlpf.x2)=0.3 v(X.a)=0.86 v(X.xlpf.x1)=0.86
+.nodeset v(X.xlpf.b5)=0.9 v(X.xlpf.c6)=1.13 v(X.xlpf.h)=1.38 v(X.xlpf.b)=1.41
+.nodeset v(X.xlpf.ccol)=1.43 v(X.xlpf.vcas)=2.08 v(X.xlpf.xcore.c4)=0.85 v(X.xlpf.xcore.m9)=0.85
 ```
 
-These levels are within 60 mV of the live ones at every corner, and nothing closer is needed.
-benches/client.sp is such a deck, with nothing else added, and the own row client_fo holds its fo at
-every corner.
+These levels are within 0.13 V of the live ones at tt, slow_cold and fast_hot. benches/client.sp is
+such a deck, with nothing else added, and the own row client_fo holds its fo at every corner. Note
+that ngspice still reaches the operating point through gmin stepping from this start, and that the
+first three lines alone were not enough at tt (design notes, "Client deck start"). If your deck
+fails to converge, ramp the supply from zero in a transient first and give its end state as
+`.nodeset`, which is what the project's benches do.
 
 ## Blocks
 
@@ -284,7 +298,7 @@ checks it on signals with known answers.
 
 The fixture also places the estimated wire loads, and it starts every bench from a supply ramp.
 Before the bench's own analyses, its control block ramps vdda from 0 V in 10 us through the source
-Vramp and runs 100 us from every node at zero, then gives the bench's operating point the node
+Vramp and runs 60 us from every node at zero, then gives the bench's operating point the node
 voltages at the end of that ramp as `.nodeset`, on the nets of ilotra_lpf_open and the inner nets of
 the five leaves, so that Newton's iteration converges without gmin stepping at tt and slow_cold
 (design notes, "Operating point from a dead start"). benches/start_nodes.py
@@ -316,18 +330,19 @@ python3 model/noise_budget.py report
 UT = k T / q, C from a run of the core's capacitors alone, and each block's noise from a .noise run
 of that block alone at the filter's operating point. It compares the budget at m = 0 with .noise
 of the whole filter and writes budget_psd.txt (both spectra) in its run folder.
+The table below comes from the budget bench in the whole signoff run of the results table.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Io, C | 0.9997 uA, 100.82 pF | 0.8278 uA, 110.80 pF | 1.3285 uA, 90.86 pF |
-| .noise, whole filter | 1.2068 nA | 1.0157 nA | 1.5119 nA |
-| Budget at m = 0 (estimate) | 1.2315 nA | 1.0371 nA | 1.5473 nA |
-| spice_error_db (row budget_noise, at most 2 dB) | 0.176 | 0.181 | 0.201 |
-| Core shot noise (estimate) | 0.966 nA | 0.812 nA | 1.219 nA |
-| bias_sources, vi_input, ptat_bias, out_mirror (estimate) | 0.597, 0.317, 0.289, 0.210 nA | 0.500, 0.265, 0.244, 0.192 nA | 0.750, 0.400, 0.358, 0.241 nA |
-| i4 cross term at m = 0, 1 Hz to 200 kHz | 2.53 dB | 2.51 dB | 2.55 dB |
+| Io, C | 0.9946 uA, 104.63 pF | 0.8231 uA, 114.97 pF | 1.3229 uA, 94.30 pF |
+| .noise, whole filter | 1.1923 nA | 1.0024 nA | 1.4959 nA |
+| Budget at m = 0 (estimate) | 1.2111 nA | 1.0200 nA | 1.5220 nA |
+| spice_error_db (row budget_noise, at most 2 dB) | 0.136 | 0.152 | 0.151 |
+| Core shot noise (estimate) | 0.946 nA | 0.796 nA | 1.195 nA |
+| bias_sources, vi_input, ptat_bias, out_mirror (estimate) | 0.589, 0.311, 0.298, 0.196 nA | 0.494, 0.261, 0.253, 0.179 nA | 0.741, 0.393, 0.368, 0.225 nA |
+| i4 cross term at m = 0, 1 Hz to 200 kHz | 2.52 dB | 2.51 dB | 2.55 dB |
 | Time-domain match at m = 0.44, worst 1/10-decade band, 2 to 200 kHz | 0.13 dB | 0.13 dB | 0.13 dB |
-| snr_db at m = 0.44, 10 kHz (stretch row, at least 50 dB at tt) | 47.90 | 47.84 | 48.32 |
+| snr_db at m = 0.44, 10 kHz (stretch row, at least 50 dB at tt) | 48.01 | 47.96 | 48.43 |
 
 Each column is one `signoff sim` run of the budget bench on the extracted core and the schematic
 blocks. The SNR row is out of reach without a change to the core, because the core's shot noise
@@ -341,12 +356,13 @@ paper's set and 2.43 dB for Ilotra's, and within 1 Hz to 200 kHz 7.94 and 2.53 d
 ## Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The SNR stretch row misses 50 dB (see Noise budget). At fast_hot
-ngspice finds no operating point for one of the 16 mismatch seeds and for the loops bench, so
-those rows stay open with the figures of the other runs; doc/design_notes.rst records the attempts.
-THD at full scale (a stretch row) misses -40 dB at slow_cold and tt. `make crossings` found no
-operating point at ss, 2.75 V and 0 C in its last run (doc/crossings.rst).
+The SNR stretch row misses 50 dB (see Noise budget). At fast_hot ngspice finds no operating point
+for seed 4 of the 16 mismatch seeds, so the four mismatch rows at the extremes stay open with the
+figures of the other runs, and the trim bench finds none at code 111, so the trim stretch row has no
+fast_hot figure. doc/design_notes.rst records the attempts. THD at full scale (a stretch row)
+misses -40 dB at slow_cold and tt. `make robustness` and `make crossings` reach an operating point
+in every other run (doc/crossings.rst).
 
-doc/design_review.rst holds the review of the plan and of the first cut, with the test that
+doc/design_review.rst holds the review of the plan, of the first cut and of the drawn core, with the test that
 covers each finding and the mismatch budget; doc/design_notes.rst holds the failures met while the
 circuit was built, and doc/crossings.rst the figures of the crossings.
