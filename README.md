@@ -28,10 +28,10 @@ Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the
 (lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
 other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
-The model, noise budget, logic and flow rows name their own view in the last column. The client
-row comes from `signoff sim signoff/ilotra.toml client` after that run, once its nodesets were
-set for the lower vbpc, and the four open mismatch rows give the seeds of that run that have a
-value.
+The model, noise budget, logic and flow rows name their own view in the last column, and the four
+open mismatch rows give the seeds of that run that have a value. The run is the one of a clean-clone
+CI run (18 min 59 s in all), which gave the same figures as the run before it and the client row
+as well.
 signoff/pending lists every open row. doc/datasheet.rst holds the same figures in its results
 table (doc/results.rst, written by `make results`).
 
@@ -59,7 +59,7 @@ table (doc/results.rst, written by `make results`).
 | Routing and antenna violations of the trim logic | at most 0 | 0 | | met, routed trim register |
 | SNR at m = 0.44, noise budget | at least 50 dB | 48.01 dB at tt | | missed, stretch row, budget estimate |
 | fo error from 61 kHz after trim at the best code | at most 10 % | 3.5108 % at tt | 0.91254 to 3.5108 (fast_hot: no operating point at code 111) | open, stretch row, extracted core |
-| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.707 kHz at slow_cold | 48.707 to 72.345 (signoff sim client, after the whole run) | met, extracted core |
+| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.707 kHz at slow_cold | 48.707 to 72.345 | met, extracted core |
 | Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.21 kHz at slow_cold | 46.21 to 74.64 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
 | Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.891 at slow_cold | 1.891 to 2.146 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
 | Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.58 kHz at slow_cold | 45.58 to 77.27 (fast_hot: 15 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
