@@ -19,6 +19,19 @@ class MeasureError(Exception):
     pass
 
 
+# SPICE netlist text
+
+def spice_lines(text):
+    """Logical lines of a SPICE text, each continuation line joined to the line above it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 # ngspice ASCII raw files
 
 def read_raw(path):

@@ -44,14 +44,8 @@ def netlist_lines(path, seen=None):
     if path.resolve() in seen:
         return []
     seen.add(path.resolve())
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-            continue
-        lines.append(raw)
     result = []
-    for line in lines:
+    for line in measure.spice_lines(path.read_text()):
         words = line.split()
         if words and words[0].lower() == ".include":
             target = Path(words[1].strip("\"'"))

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure import spice_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Instances of ilotra_lpf_open and the leaves whose inner nets get a start value
@@ -35,14 +37,8 @@ class NetlistError(Exception):
 
 def subcircuit_nets(text, name):
     """Ports and inner nets of one subcircuit in a SPICE netlist."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     ports, inner, inside = None, [], False
-    for line in lines:
+    for line in spice_lines(text):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue

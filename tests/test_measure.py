@@ -520,3 +520,12 @@ def test_saturation_margin_refuses_missing_or_garbled_table(tmp_path, text):
         (tmp_path / "idle_saturation.txt").write_text(text)
     with pytest.raises(MeasureError):
         measure.bench_idle(tmp_path)
+
+
+def test_spice_lines_joins_continuations():
+    text = "* title\nR1 a b\n+ 1k\n+ tc1=0\nC1 a 0 1p\n"
+    assert measure.spice_lines(text) == ["* title", "R1 a b  1k  tc1=0", "C1 a 0 1p"]
+
+
+def test_spice_lines_keeps_a_leading_continuation():
+    assert measure.spice_lines("+ stray\nR1 a b 1k") == ["+ stray", "R1 a b 1k"]

@@ -15,14 +15,8 @@ PROBE = re.compile(r"^let (vce_\w+) = v\(([^)]+)\)(?: - v\(([^)]+)\))?\s*$")
 
 def subcircuits(text):
     """{name: (ports, body lines)} of a SPICE text, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found, current = {}, None
-    for line in lines:
+    for line in measure.spice_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
