@@ -25,10 +25,12 @@ Einn inn_source cm vid 0 -0.5
 Rinp inp_source vinp 1k
 Rinn inn_source vinn 1k
 
-* Trim code 000 from register outputs on vdig
-Etrim2 trim2_source 0 vdig 0 0
-Etrim1 trim1_source 0 vdig 0 0
-Etrim0 trim0_source 0 vdig 0 0
+* Trim code from register outputs on vdig
+* trim_code is the code read as unsigned, 0 to 7: 3 is 011 (highest Io) and 4 is 100 (lowest).
+.param trim_code=0
+Etrim2 trim2_source 0 vdig 0 {floor(trim_code / 4)}
+Etrim1 trim1_source 0 vdig 0 {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+Etrim0 trim0_source 0 vdig 0 {trim_code - 2 * floor(trim_code / 2)}
 Rtrim2 trim2_source trim2 1k
 Rtrim1 trim1_source trim1 1k
 Rtrim0 trim0_source trim0 1k

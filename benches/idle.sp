@@ -7,11 +7,13 @@ Vvdig vdig 0 {vdig}
 Vid vid 0 0
 xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf
 
-.save i(vsupply) i(vsense) @n.xdut.xlpf.xptat.xmb.nsg13_hv_pmos[ids]
+.save all @n.xdut.xlpf.xptat.xmb.nsg13_hv_pmos[ids]
 
 * Take the current from a transient, so that a false operating point cannot hide.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 100n 200u
 meas tran idd avg i(vsupply) from=100u to=200u
 let idd_ua = -idd * 1e6
@@ -30,6 +32,10 @@ if io > 0 & iout_dc > 0
 else
   echo "no Io from the PTAT cell"
 end
+
+* Collector-emitter voltage of every npn13G2 at rest
+.include $ROOT/benches/npn_probes.spice
+wrdata idle_vce.txt vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_q7 vce_q8 vce_q9 vce_q10 vce_ptat_q1 vce_ptat_q2 vce_bias_qcas vce_bias_qcr vce_bias_qcc
 
 * Write Vds and Vdsat of every current source, sink and cascode at the end of the run
 * Diode-connected devices, switches, the start-up devices, the regulator's input pair and shunt,

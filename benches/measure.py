@@ -10,7 +10,7 @@ import numpy as np
 
 HARMONICS = 10
 
-# Collector-emitter probes of every npn13G2 that the sine bench writes
+# Collector-emitter probes of every npn13G2 that benches/npn_probes.spice defines
 NPN_PROBES = ("vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_q5", "vce_q6", "vce_q7", "vce_q8", "vce_q9", "vce_q10",
               "vce_ptat_q1", "vce_ptat_q2", "vce_bias_qcas", "vce_bias_qcr", "vce_bias_qcc")
 
@@ -290,6 +290,16 @@ def vce_extremes(record, probes=NPN_PROBES):
     return lowest, highest
 
 
+def vce_at_rest(record, probes=NPN_PROBES):
+    """Smallest collector-emitter voltage at the last time point, and its probe."""
+    missing = [name for name in probes if name not in record]
+    if missing:
+        raise MeasureError(f"no probe column {', '.join(missing)}")
+    names = sorted(set(probes) | {name for name in record if name.startswith("vce_")})
+    name = min(names, key=lambda probe: record[probe][-1])
+    return float(record[name][-1]), name
+
+
 def bench_sine(folder, periods=5):
     level, slope = read_values(folder / "sine_transfer.txt", ["level", "slope"])
     if slope <= 0 or level <= 0:
@@ -390,7 +400,9 @@ def bench_idle(folder):
     vds, vdss = devices[name]
     print(f"smallest saturation margin: {name}, Vds {vds:.4f} V against Vdsat {vdss:.4f} V, "
           f"over {len(devices)} devices", file=sys.stderr)
-    return {"sat_margin_mv": 1e3 * margin}
+    vce, probe = vce_at_rest(read_table(folder / "idle_vce.txt"))
+    print(f"smallest npn13G2 VCE at rest: {probe}, {vce:.4f} V", file=sys.stderr)
+    return {"sat_margin_mv": 1e3 * margin, "vce_rest_min_v": vce}
 
 
 BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple,

@@ -42,21 +42,7 @@ echo "$&tone" >> sine_tone.txt
 * Run 150 us of settling and five periods, then probe every npn13G2
 tran 100n 650u 0 100n
 let iload = i(vsense)
-let vce_q1 = v(xdut.xlpf.b) - v(xdut.vlift)
-let vce_q2 = v(xdut.xlpf.ccol) - v(xdut.a)
-let vce_q3 = v(xdut.xlpf.ccol) - v(xdut.xlpf.x1)
-let vce_q4 = v(xdut.xlpf.xcore.c4) - v(xdut.xlpf.x2)
-let vce_q5 = v(xdut.xlpf.b5) - v(xdut.xlpf.x2)
-let vce_q6 = v(xdut.xlpf.c6) - v(xdut.vlift)
-let vce_q7 = v(xdut.xlpf.x1) - v(xdut.vlift)
-let vce_q8 = v(xdut.xlpf.ccol) - v(xdut.xlpf.xcore.c4)
-let vce_q9 = v(xdut.xlpf.xcore.m9) - v(xdut.vlift)
-let vce_q10 = v(xdut.xlpf.h) - v(xdut.xlpf.xcore.m9)
-let vce_ptat_q1 = v(xdut.xlpf.xptat.base)
-let vce_ptat_q2 = v(xdut.xlpf.xptat.q2_collector) - v(xdut.xlpf.xptat.ptat_r)
-let vce_bias_qcas = v(xdut.xlpf.xbias.casc_level) - v(xdut.xlpf.xbias.stack_low)
-let vce_bias_qcr = v(xdut.xlpf.vcas) - v(xdut.xlpf.xbias.casc_level)
-let vce_bias_qcc = v(vdda) - v(xdut.xlpf.ccol)
+.include $ROOT/benches/npn_probes.spice
 let lift = v(xdut.vlift)
 wrdata sine.txt iload lift vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_q6 vce_q7 vce_q8 vce_q9 vce_q10 vce_ptat_q1 vce_ptat_q2 vce_bias_qcas vce_bias_qcr vce_bias_qcc
 .endc

@@ -68,13 +68,12 @@ def best_code(fo_by_code, target_khz=TARGET_KHZ):
 
 def fixture(code, path=ROOT / "benches" / "fixture.spice"):
     """The bench fixture with the trim pins driven to the code's levels from vdig."""
+    code_bits(code)
     text = Path(path).read_text().replace("$ROOT", str(ROOT))
-    for pin, bit in zip(("trim2", "trim1", "trim0"), code_bits(code)):
-        line = f"E{pin} {pin}_source 0 vdig 0 0"
-        if text.count(line) != 1:
-            raise MeasureError(f"fixture: no single line '{line}'")
-        text = text.replace(line, f"E{pin} {pin}_source 0 vdig 0 {bit}")
-    return text
+    line = ".param trim_code=0"
+    if text.count(line) != 1:
+        raise MeasureError(f"fixture: no single line '{line}'")
+    return text.replace(line, f".param trim_code={code}")
 
 
 def deck(title, code, sources, control):

@@ -484,6 +484,21 @@ def test_sine_rejects_inverted_transfer(tmp_path):
 def write_saturation(path, rows):
     lines = ["device vds vdss"] + [f"{name} {vds:.6g} {vdss:.6g}" for name, vds, vdss in rows]
     path.write_text("\n".join(lines) + "\n")
+    write_vce(path.parent, {})
+
+
+def write_vce(folder, levels, points=5):
+    """idle_vce.txt with every probe at 0.8 V unless levels names it; each level is (first, last)."""
+    names = list(measure.NPN_PROBES)
+    names += [name for name in levels if name not in names]
+    rows = ["time " + " ".join(names)]
+    for index in range(points):
+        values = []
+        for name in names:
+            first, last = levels.get(name, (0.8, 0.8))
+            values.append(first + (last - first) * index / (points - 1))
+        rows.append(" ".join(f"{value:.6g}" for value in [index * 1e-5] + values))
+    (folder / "idle_vce.txt").write_text("\n".join(rows) + "\n")
 
 
 @pytest.mark.parametrize("rows", [
@@ -529,3 +544,36 @@ def test_spice_lines_joins_continuations():
 
 def test_spice_lines_keeps_a_leading_continuation():
     assert measure.spice_lines("+ stray\nR1 a b 1k") == ["+ stray", "R1 a b 1k"]
+
+
+# npn13G2 VCE at rest
+
+@pytest.mark.parametrize("order", [("vce_q2", "vce_q8"), ("vce_q8", "vce_q2")])
+def test_vce_at_rest_picks_the_smallest_in_either_order(tmp_path, order):
+    print(f"{order[0]} ends at 0.39 V, {order[1]} at 0.45 V")
+    write_saturation(tmp_path / "idle_saturation.txt", [("xbias.xmpb", 0.226, 0.130)])
+    write_vce(tmp_path, {order[0]: (0.39, 0.39), order[1]: (0.45, 0.45)})
+    assert measure.bench_idle(tmp_path)["vce_rest_min_v"] == pytest.approx(0.39, abs=1e-6)
+    assert measure.vce_at_rest(measure.read_table(tmp_path / "idle_vce.txt")) == (pytest.approx(0.39), order[0])
+
+
+def test_vce_at_rest_reads_the_last_point_with_its_sign(tmp_path):
+    print("vce_q3 settles from 0.2 V to -0.05 V; vce_q9 passes 0.1 V on its way to 0.6 V")
+    write_vce(tmp_path, {"vce_q3": (0.2, -0.05), "vce_q9": (0.1, 0.6)})
+    assert measure.vce_at_rest(measure.read_table(tmp_path / "idle_vce.txt")) == (pytest.approx(-0.05), "vce_q3")
+
+
+def test_vce_at_rest_counts_an_unlisted_probe(tmp_path):
+    write_vce(tmp_path, {"vce_extra": (0.3, 0.3)})
+    assert measure.vce_at_rest(measure.read_table(tmp_path / "idle_vce.txt"))[1] == "vce_extra"
+
+
+@pytest.mark.parametrize("text", [None, "", "time vce_q1\n0 0.8\n1e-5 0.8\n", "time " + " ".join(measure.NPN_PROBES) + "\n0 garbled\n"])
+def test_idle_refuses_missing_or_garbled_vce(tmp_path, text):
+    write_saturation(tmp_path / "idle_saturation.txt", [("xbias.xmpb", 0.226, 0.130)])
+    if text is None:
+        (tmp_path / "idle_vce.txt").unlink()
+    else:
+        (tmp_path / "idle_vce.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_idle(tmp_path)

@@ -1,4 +1,4 @@
-"""Sine bench npn13G2 probe coverage"""
+"""npn13G2 probe coverage of the sine and idle benches"""
 
 import re
 import sys
@@ -31,9 +31,9 @@ def subcircuits(text):
 
 
 def bench_probes():
-    """{name: (collector node, emitter node)} from the sine deck; 0 where no second node."""
+    """{name: (collector node, emitter node)} from the probe file; 0 where no second node."""
     probes = {}
-    for line in (ROOT / "benches" / "sine.sp").read_text().splitlines():
+    for line in (ROOT / "benches" / "npn_probes.spice").read_text().splitlines():
         match = PROBE.match(line)
         if match:
             probes[match.group(1)] = (match.group(2), match.group(3) or "0")
@@ -90,10 +90,12 @@ def test_every_npn_has_a_probe():
     assert not missing, f"npn13G2 without a probe: {missing}"
 
 
-def test_bench_writes_the_probes_that_measure_reads():
+@pytest.mark.parametrize("bench, record", [("sine", "sine.txt"), ("idle", "idle_vce.txt")])
+def test_bench_writes_the_probes_that_measure_reads(bench, record):
     probes = bench_probes()
-    deck = (ROOT / "benches" / "sine.sp").read_text()
-    written = re.search(r"^wrdata sine\.txt (.*)$", deck, re.M).group(1).split()
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include $ROOT/benches/npn_probes.spice" in deck
+    written = re.search(rf"^wrdata {re.escape(record)} (.*)$", deck, re.M).group(1).split()
     assert set(probes) == set(measure.NPN_PROBES)
     assert set(measure.NPN_PROBES) <= set(written)
 

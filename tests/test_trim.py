@@ -118,15 +118,15 @@ def test_best_code_rejects_missing_or_garbled(table):
 
 # Trim pins in the fixture
 
-def test_fixture_drives_the_code_bits():
+def test_fixture_sets_the_code():
     text = trim.fixture(5)
-    assert "Etrim2 trim2_source 0 vdig 0 1" in text
-    assert "Etrim1 trim1_source 0 vdig 0 0" in text
-    assert "Etrim0 trim0_source 0 vdig 0 1" in text
+    assert ".param trim_code=5" in text
+    assert ".param trim_code=0" not in text
+    assert "Etrim2 trim2_source 0 vdig 0 {floor(trim_code / 4)}" in text
 
 
-def test_fixture_without_trim_drivers(tmp_path):
-    text = (ROOT / "benches" / "fixture.spice").read_text().replace("Etrim1 trim1_source", "Etrim1 other")
+def test_fixture_without_trim_code(tmp_path):
+    text = (ROOT / "benches" / "fixture.spice").read_text().replace(".param trim_code=0", "")
     (tmp_path / "fixture.spice").write_text(text)
     with pytest.raises(MeasureError):
         trim.fixture(2, tmp_path / "fixture.spice")

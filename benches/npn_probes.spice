@@ -1,0 +1,17 @@
+* Collector-emitter voltage of every npn13G2
+* Control lines: a bench includes this file inside its .control block, after a transient.
+let vce_q1 = v(xdut.xlpf.b) - v(xdut.vlift)
+let vce_q2 = v(xdut.xlpf.ccol) - v(xdut.a)
+let vce_q3 = v(xdut.xlpf.ccol) - v(xdut.xlpf.x1)
+let vce_q4 = v(xdut.xlpf.xcore.c4) - v(xdut.xlpf.x2)
+let vce_q5 = v(xdut.xlpf.b5) - v(xdut.xlpf.x2)
+let vce_q6 = v(xdut.xlpf.c6) - v(xdut.vlift)
+let vce_q7 = v(xdut.xlpf.x1) - v(xdut.vlift)
+let vce_q8 = v(xdut.xlpf.ccol) - v(xdut.xlpf.xcore.c4)
+let vce_q9 = v(xdut.xlpf.xcore.m9) - v(xdut.vlift)
+let vce_q10 = v(xdut.xlpf.h) - v(xdut.xlpf.xcore.m9)
+let vce_ptat_q1 = v(xdut.xlpf.xptat.base)
+let vce_ptat_q2 = v(xdut.xlpf.xptat.q2_collector) - v(xdut.xlpf.xptat.ptat_r)
+let vce_bias_qcas = v(xdut.xlpf.xbias.casc_level) - v(xdut.xlpf.xbias.stack_low)
+let vce_bias_qcr = v(xdut.xlpf.vcas) - v(xdut.xlpf.xbias.casc_level)
+let vce_bias_qcc = v(vdda) - v(xdut.xlpf.ccol)
