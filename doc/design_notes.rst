@@ -569,3 +569,86 @@ Seed 4 at fast_hot has no operating point: dynamic and true gmin stepping and so
 from the ramp's end, as in the whole signoff run. Every fast_hot run goes through gmin stepping
 (17 of 17 ac runs in the whole run), while none at tt or slow_cold does, so the fast_hot mismatch
 rows stay pending with their figures. Every figure that was measured lies inside its row.
+
+Headroom at every trim code
+---------------------------
+Every row ran at trim code 000 while a trimmed part runs at any code. The idle bench at code 011
+(highest Io) and 100 (lowest Io) gave a smallest Vds - Vdsat of 106.8, 26.0 and 37.6 mV at 011 and
+25.5, 22.4 and 33.1 mV at 100 at tt, slow_cold and fast_hot (signoff sim of the idle bench with
+`--at trim_code`, extracted core, other blocks schematic). vref, and with it vlift, was Io times an
+untrimmed 290 kohm, so vlift moved from 0.227 V at 100 to 0.366 V at 011 at tt. At 011 the raised
+vlift lifted b and h into the b and h cascodes (MCB, MCH) while vbpc fell. At 100 the x2 sink and its
+reference (MNX2A, MNX2B, MNREF), whose drains sit at vlift, ran out of room. out_mirror's input
+cascode M4 at fast_hot and its collector cascode M1 at slow_cold came near the edge at 011.
+
+The fix has three parts. RREF is now a string of four rppd at 5.32 times the segments of the PTAT
+string, switched by the same trim bits, so vref is Io times 290 kohm at code 000 and holds at every
+code (vlift 0.2904, 0.2909 and 0.2904 V at 000, 011 and 100, tt). With vlift fixed, the x2 sink at
+011 carries 1.26 Io under the same drain voltage, so its degeneration and that of its reference went
+from 0.1 to 0.07 V (71 mV measured at tt, 000). out_mirror now has the 0.2 V of degeneration that its
+reason gives (R1 to R4 of two unit lengths at Io/2), and its devices were placed so that M1 and M4
+both keep their room.
+
+Three attempts came before the placement that holds:
+
+1. R1 to R4 at l = 154u and b = 19, with M1 1u/4u and M2 10u/2u, left M1 at -301 mV at slow_cold,
+   011. The resistor had four unit lengths, not two, so it dropped 0.4 V.
+2. With the trimmed vref string, the 0.07 V sink, R1 to R4 at two unit lengths, M2 12u/2u and
+   M1 1u/3u, every device kept at least 62.6 mV except M1 at slow_cold, 011 (0.8 mV).
+3. M2 24u/2u with its well on its own source and 2u/1u cascodes raised node d so that M1 kept
+   144 mV, but M4 fell to -36.5 mV at fast_hot, 011.
+
+Node d sets both devices in opposite directions: M1 needs d high at slow_cold, where vdda is 2.25 V,
+and M4 needs d low against vbpc at fast_hot. A sweep of the mirror at code 011 found which sizes
+widen the sum of the two margins rather than move it (idle bench, M1 at slow_cold and M4 at fast_hot,
+R1 to R4 of two unit lengths in every row):
+
+=====  ========  =========  ======  ========  ===========  ===========
+Run    M2        M2 well    M4      M1        M1 margin    M4 margin
+=====  ========  =========  ======  ========  ===========  ===========
+a1     12u/2u    vdda       4u/1u   1u/3u     0.8 mV       131.2 mV
+a2     24u/2u    source     2u/1u   1u/3u     144 mV       -36.5 mV
+v3     24u/2u    source     4u/1u   1u/3u     144 mV       -57 mV
+v4     12u/2u    source     4u/1u   1u/3u     108 mV       -10 mV
+v5     12u/2u    source     8u/1u   1u/3u     108 mV       -31 mV
+v6     6u/2u     source     4u/1u   1u/3u     65 mV        49 mV
+v8     4u/2u     source     4u/1u   0.5u/3u   51 mV        89 mV
+v10    6u/3.5u   source     4u/1u   0.5u/3u   32 mV        115 mV
+v11    5u/2u     source     4u/1u   0.5u/4u   78 mV        66 mV
+v12    4u/2u     source     4u/1u   0.5u/5u   70 mV        89 mV
+v13    5u/2.5u   source     4u/1u   0.4u/4u   64 mV        93 mV
+=====  ========  =========  ======  ========  ===========  ===========
+
+A narrow M2 and a long, narrow M1 widen the sum, the well of M2 on its own source moves d up by
+removing body effect, and wider cascodes or a wider M2 narrow it. v12 is the one built. M1 leaves Q6
+0.40 to 0.57 V of VCE over the three corners and codes. With it every source, sink and cascode keeps
+at least 62.6 mV:
+
+=========  ==================  ==================  ==================
+Code       tt                  slow_cold           fast_hot
+=========  ==================  ==================  ==================
+000        93.0 mV (MNREF)     81.1 mV (MPFM)      115.1 mV (MNREF)
+011        70.1 mV (MNREF)     62.6 mV (MNREF)     86.5 mV (MNX2A)
+100        78.4 mV (MPX1)      68.3 mV (MPX1)      99.4 mV (MPX1)
+=========  ==================  ==================  ==================
+
+The rows sat_margin_trim_011 and sat_margin_trim_100 hold these two codes at every corner. At code
+011 and slow_cold, the code that the trim search picks there, the other rows with little margin were
+run once (signoff sim with `--at trim_code=3`): fo 61.66 kHz, Q 2.022, stopband -56.01 dB, gain at
+10 kHz 1.0227, THD -57.00 dB at m = 0.44, smallest VCE during the tone 0.388 V, supply ripple
+0.0231% at 10 kHz and 0.464% at 1 MHz, bias start-up 9.81 us and output start-up 41.85 us
+(42.35 us at 2.25 V and 85 C). At code 000 the 1 MHz ripple at slow_cold reads 0.491%, against
+0.502% before the mirror change.
+
+Size reasons against the operating point
+----------------------------------------
+Three labels disagreed with the operating point and were mended to the measured figures (idle bench
+at code 000 at each corner): the start-up leak MSU of bias_sources draws 39 nA at slow_cold, 84 nA at
+tt and 120 nA at fast_hot, M10 of vi_input 4.2, 5.7 and 9.1 nA, and out_mirror's M1 now leaves Q6
+0.40 to 0.57 V of VCE. out_mirror's R1 to R4, labelled 0.2 V of degeneration but of one unit length
+at Io/2, were mended in the device instead, as above.
+
+At fast_hot and code 000 the off trim switches XSBIT1 and XSBIT0 of ptat_bias leak 40.0 and 24.6 nA
+(0.92 and 0.56 nA at tt). The idle bench at fast_hot gives Io = 1.3344 uA with them and 1.3271 uA
+with both removed from a copy of the netlist, so their leakage raises Io by 0.55%, well inside the
+fo rows.

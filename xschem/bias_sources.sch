@@ -148,10 +148,10 @@ C {lab_pin.sym} 1720 -300 0 0 {name=l82 lab=vbnx}
 C {lab_pin.sym} 1760 -270 0 0 {name=l83 lab=ref_degen}
 C {lab_pin.sym} 1760 -300 0 0 {name=l84 lab=vssa}
 T {unit sink, long L for flicker} 1850 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1740 -110 0 0 {name=RNREF w=1u l=38u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1740 -110 0 0 {name=RNREF w=1u l=26.26u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1740 -140 0 0 {name=l85 lab=ref_degen}
 C {lab_pin.sym} 1740 -80 0 0 {name=l86 lab=vssa}
-T {unit degeneration 0.1 V} 1850 -120 0 0 0.2 0.2 {}
+T {degeneration 0.07 V: 0.1 V left the sink no room at code 011 under the fixed vlift} 1850 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 80 0 0 {name=CVBNX model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 50 0 0 {name=l87 lab=vbnx}
 C {lab_pin.sym} 1740 110 0 0 {name=l88 lab=vssa}
@@ -162,10 +162,10 @@ C {lab_pin.sym} 1720 270 0 0 {name=l90 lab=vbnx}
 C {lab_pin.sym} 1760 300 0 0 {name=l91 lab=x2_degen}
 C {lab_pin.sym} 1760 270 0 0 {name=l92 lab=vssa}
 T {unit sink, long L for flicker} 1850 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1740 460 0 0 {name=RNX2[1:0] w=1u l=38.75u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 1740 460 0 0 {name=RNX2[1:0] w=1u l=26.85u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 1740 430 0 0 {name=l93 lab=x2_degen}
 C {lab_pin.sym} 1740 490 0 0 {name=l94 lab=vssa}
-T {unit degeneration 0.1 V, 2% long: sinks 27 nA less, so b offsets the base currents that damp Q} 1850 450 0 0 0.2 0.2 {}
+T {unit degeneration 0.07 V, 2.1% long: sinks 27 nA less, so b offsets the base currents that damp Q} 1850 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1740 650 0 0 {name=MNX2B w=20u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1760 620 0 0 {name=l1001 lab=x2}
 C {lab_pin.sym} 1720 650 0 0 {name=l1002 lab=vbnx}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 2280 -490 0 0 {name=l106 lab=vcg}
 C {lab_pin.sym} 2320 -460 0 0 {name=l107 lab=vref}
 C {lab_pin.sym} 2320 -490 0 0 {name=l108 lab=vssa}
 T {replica of MLVC} 2410 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 -300 0 0 {name=RREF w=1u l=111.5u model=rppd body=vssa spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 2300 -300 0 0 {name=RREF w=1u l=88u model=rppd body=vssa spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2300 -330 0 0 {name=l109 lab=vref}
-C {lab_pin.sym} 2300 -270 0 0 {name=l110 lab=vssa}
-T {Io times 290 kohm sets vref} 2410 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 -270 0 0 {name=l110 lab=ref_msb}
+T {5.32 times RMAIN of ptat_bias: the string follows the trim, so vref is Io times 290 kohm at code 000 and holds at every code} 2410 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -110 0 0 {name=CVCG model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -140 0 0 {name=l111 lab=vcg}
 C {lab_pin.sym} 2300 -80 0 0 {name=l112 lab=vssa}
@@ -207,6 +207,36 @@ C {sg13g2_pr/cap_cmim.sym} 2300 80 0 0 {name=CVREF model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 2300 50 0 0 {name=l113 lab=vref}
 C {lab_pin.sym} 2300 110 0 0 {name=l114 lab=vssa}
 T {decoupling} 2410 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 270 0 0 {name=RRMSB w=1u l=77.98u model=rppd body=vssa spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 2300 240 0 0 {name=l1014 lab=ref_msb}
+C {lab_pin.sym} 2300 300 0 0 {name=l1015 lab=ref_bit1}
+T {5.32 times RMSB of ptat_bias} 2410 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 460 0 0 {name=RRBIT1 w=1u l=77.94u model=rppd body=vssa spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 2300 430 0 0 {name=l1018 lab=ref_bit1}
+C {lab_pin.sym} 2300 490 0 0 {name=l1019 lab=ref_bit0}
+T {5.32 times RBIT1 of ptat_bias} 2410 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 650 0 0 {name=RRBIT0 w=1u l=77.86u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 620 0 0 {name=l1022 lab=ref_bit0}
+C {lab_pin.sym} 2300 680 0 0 {name=l1023 lab=vssa}
+T {5.32 times RBIT0 of ptat_bias} 2410 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 840 0 0 {name=SRMSB w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 810 0 0 {name=l1026 lab=ref_msb}
+C {lab_pin.sym} 2280 840 0 0 {name=l1027 lab=msb_gate}
+C {lab_pin.sym} 2320 870 0 0 {name=l1028 lab=ref_bit1}
+C {lab_pin.sym} 2320 840 0 0 {name=l1029 lab=vssa}
+T {held on from vdda, source below 0.1 V} 2410 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1030 0 0 {name=SRBIT1 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 1000 0 0 {name=l1032 lab=ref_bit1}
+C {lab_pin.sym} 2280 1030 0 0 {name=l1033 lab=trim1}
+C {lab_pin.sym} 2320 1060 0 0 {name=l1034 lab=ref_bit0}
+C {lab_pin.sym} 2320 1030 0 0 {name=l1035 lab=vssa}
+T {gate on the pin, source below 30 mV} 2410 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1220 0 0 {name=SRBIT0 w=4u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2p ad=2p ps=9u pd=9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2320 1190 0 0 {name=l1038 lab=ref_bit0}
+C {lab_pin.sym} 2280 1220 0 0 {name=l1039 lab=trim0}
+C {lab_pin.sym} 2320 1250 0 0 {name=l1040 lab=vssa}
+C {lab_pin.sym} 2320 1220 0 0 {name=l1041 lab=vssa}
+T {gate on the pin} 2410 1210 0 0 0.2 0.2 {}
 T {vcas generator} 2800 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 2860 -1060 0 0 {name=RPFB w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2860 -1090 0 0 {name=l401 lab=vdda}
@@ -265,7 +295,7 @@ C {lab_pin.sym} 2880 810 0 0 {name=l433 lab=vdda}
 C {lab_pin.sym} 2840 840 0 0 {name=l434 lab=vssa}
 C {lab_pin.sym} 2880 870 0 0 {name=l435 lab=vcas}
 C {lab_pin.sym} 2880 840 0 0 {name=l436 lab=vdda}
-T {start-up leak, 45 to 90 nA} 2970 830 0 0 0.2 0.2 {}
+T {start-up leak, 39 nA at slow_cold to 120 nA at fast_hot} 2970 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2860 1030 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2880 1000 0 0 {name=l437 lab=vcas}
 C {lab_pin.sym} 2840 1030 0 0 {name=l438 lab=vcas}

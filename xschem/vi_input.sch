@@ -59,7 +59,7 @@ C {lab_pin.sym} 1120 -490 0 0 {name=l51 lab=rm}
 C {lab_pin.sym} 1080 -460 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 1120 -430 0 0 {name=l53 lab=vssa}
 C {lab_pin.sym} 1120 -460 0 0 {name=l54 lab=vssa}
-T {0.3u/50u on vbn: about 6 nA, shared by both sides, so iout does not move} 1210 -470 0 0 0.2 0.2 {}
+T {0.3u/50u on vbn: 4.2 nA at slow_cold to 9.1 nA at fast_hot, shared by both sides, so iout does not move} 1210 -470 0 0 0.2 0.2 {}
 T {M10 gives rm a DC path of its own. Without it sp, rm and sn are held only by gmin while M3 to M6 are off, and ngspice's operating point stops on a singular matrix at rm or inside R3.} 1100 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -340 0 0 {name=M5 w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=10p ad=10p ps=41u pd=41u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 0 -370 0 0 {name=l25 lab=sp}
