@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 HARMONICS = 10
 
@@ -254,6 +255,113 @@ def bench_startup(folder, share=0.9, live_floor=0.01, output_floor=0.1e-6):
             "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
 
 
+# Damped ringing of a small-signal step
+
+def ringing_fo_q(time, signal, points=4000, hysteresis=0.02, largest_residual=0.02):
+    """fo, Q and final value of the one pole pair that rings in a record.
+
+    The record is fitted with c + exp(-s t) (a cos(wd t) + b sin(wd t)); then wo = hypot(s, wd),
+    fo = wo / (2 pi) and Q = wo / (2 s), since the poles are -wo/(2Q) +- j wo sqrt(1 - 1/(4Q^2)).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 10 or time.size != signal.size:
+        raise MeasureError("ringing record holds fewer than 10 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("ringing record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("ringing record's time does not rise")
+
+    # Resample evenly from the window's start
+    elapsed = np.linspace(0, time[-1] - time[0], points)
+    samples = np.interp(elapsed + time[0], time, signal)
+
+    # Estimate the ringing from crossings of the last tenth's level
+    final = float(np.mean(samples[-points // 10:]))
+    deviation = samples - final
+    scale = float(np.max(np.abs(deviation)))
+    if scale <= 1e-9 * float(np.max(np.abs(samples))):
+        raise MeasureError("the record is flat: no ringing")
+    level = hysteresis * scale
+    crossings, peaks, side, peak = [], [], 0, (0.0, 0.0)
+    for index, value in enumerate(deviation):
+        if abs(value) > abs(peak[1]) and np.sign(value) == side:
+            peak = (elapsed[index], value)
+        if value > level and side <= 0 or value < -level and side >= 0:
+            if side != 0:
+                crossings.append(index)
+                peaks.append(peak)
+            side = 1 if value > 0 else -1
+            peak = (elapsed[index], value)
+    if len(crossings) < 2:
+        raise MeasureError(f"{len(crossings)} crossings of the final level: no ringing to fit")
+    half_periods = np.diff(elapsed[crossings])
+    damped_guess = math.pi / float(np.median(half_periods[:6]))
+    heights = np.array([abs(value) for _, value in peaks[1:7]])
+    moments = np.array([moment for moment, _ in peaks[1:7]])
+    decay_guess = -np.polyfit(moments, np.log(heights), 1)[0] if heights.size >= 2 else damped_guess / 4
+    decay_guess = max(decay_guess, damped_guess / 100)
+
+    # Fit the two rates; the level and both amplitudes follow by least squares
+    def basis(rates):
+        decay, damped = rates[0] * decay_guess, rates[1] * damped_guess
+        envelope = np.exp(-decay * elapsed)
+        return np.column_stack([np.ones_like(elapsed), envelope * np.cos(damped * elapsed),
+                                envelope * np.sin(damped * elapsed)])
+
+    def residual(rates):
+        matrix = basis(rates)
+        weights = np.linalg.lstsq(matrix, deviation / scale, rcond=None)[0]
+        return matrix @ weights - deviation / scale
+
+    fit = least_squares(residual, [1.0, 1.0], bounds=([1e-3, 0.2], [1e3, 5.0]), x_scale=[1.0, 1.0])
+    if not fit.success:
+        raise MeasureError(f"ringing fit failed: {fit.message}")
+    decay, damped = fit.x[0] * decay_guess, fit.x[1] * damped_guess
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if rms > largest_residual:
+        raise MeasureError(f"residual {100 * rms:.2g}% of the ringing: not one damped pole pair")
+    weights = np.linalg.lstsq(basis(fit.x), deviation / scale, rcond=None)[0]
+    natural = math.hypot(decay, damped)
+    return natural / (2 * math.pi), float(natural / (2 * decay)), final + scale * float(weights[0])
+
+
+def step_fo_q(time, signal, step_time, step_size, skip=1e-6, settle=20e-6, largest_drift=0.01):
+    """fo and Q from the response to a step on the input at step_time.
+
+    The output must be settled before the step, within largest_drift of its change, and must
+    move the way of the step, since the filter's DC gain is positive.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    before = (time >= step_time - settle) & (time < step_time)
+    if time[0] > step_time - settle or np.count_nonzero(before) < 10:
+        raise MeasureError(f"record does not hold {1e6 * settle:.3g} us before the step at {1e6 * step_time:.4g} us")
+    after = time >= step_time + skip
+    if np.count_nonzero(after) < 10:
+        raise MeasureError(f"record ends before the step at {1e6 * step_time:.4g} us has rung")
+    level = float(np.mean(signal[before]))
+    tail = signal[after][-max(np.count_nonzero(after) // 10, 1):]
+    change = float(np.mean(tail)) - level
+    if change == 0 or (change > 0) != (step_size > 0):
+        raise MeasureError(f"output moved by {change:.4g} for a step of {step_size:.4g}: not the way of the step")
+    drift = float(np.ptp(signal[before]))
+    if drift > largest_drift * abs(change):
+        raise MeasureError(f"output drifts by {drift:.3g} before the step, against a change of {abs(change):.3g}: "
+                           "not settled")
+    fo, q, final = ringing_fo_q(time[after], signal[after])
+    return fo, q, final - level
+
+
+def bench_step(folder):
+    step_time, step_size = read_values(folder / "step_setup.txt", ["step_time", "step_size"])
+    record = read_table(folder / "step.txt")
+    fo, q, change = step_fo_q(column(record, "time"), column(record, "output"), step_time, step_size)
+    print(f"step response: fo {fo / 1e3:.5g} kHz, Q {q:.5g}, output change {1e9 * change:.4g} nA "
+          f"for {1e3 * step_size:.3g} mV", file=sys.stderr)
+    return {"fo_khz": fo / 1e3, "q": q}
+
+
 def stopband_db(frequency, response, low=3e6, high=30e6):
     """Largest gain from low to high, in dB relative to the gain at the lowest frequency."""
     frequency = np.asarray(frequency, dtype=float)
@@ -406,7 +514,7 @@ def bench_idle(folder):
 
 
 BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple,
-           "loops": bench_loops, "ptat_loop": bench_ptat_loop}
+           "loops": bench_loops, "ptat_loop": bench_ptat_loop, "step": bench_step}
 
 
 def main(argv):

@@ -577,3 +577,128 @@ def test_idle_refuses_missing_or_garbled_vce(tmp_path, text):
         (tmp_path / "idle_vce.txt").write_text(text)
     with pytest.raises(MeasureError):
         measure.bench_idle(tmp_path)
+
+
+# Ringing of a small-signal step
+
+def step_response(time, fo, q, step_time=0.0, size=1.0, level=0.0):
+    """Step response of a second-order low-pass with a DC gain of one."""
+    natural = 2 * math.pi * fo
+    decay = natural / (2 * q)
+    damped = natural * math.sqrt(1 - 1 / (4 * q * q))
+    elapsed = np.clip(np.asarray(time) - step_time, 0, None)
+    response = 1 - np.exp(-decay * elapsed) * (np.cos(damped * elapsed) + decay / damped * np.sin(damped * elapsed))
+    return level + size * response
+
+
+def write_step(folder, fo=72e3, q=2.0, size=36e-9, step_size=0.02, level=1.3e-6, points=13501):
+    time = np.linspace(0, 270e-6, points)
+    (folder / "step_setup.txt").write_text(f"step_time step_size\n150e-6 {step_size}\n")
+    write_table(folder / "step.txt", {"time": time, "output": step_response(time, fo, q, 150e-6, size, level)})
+
+
+@pytest.mark.parametrize("fo,q", [(61e3, 2.0), (72e3, 2.2), (48e3, 1.7), (61e3, 1.0)])
+def test_ringing_known_answer(fo, q):
+    print(f"damped ringing fo {fo:g} Hz, Q {q}")
+    time = np.linspace(0, 120e-6, 6001)
+    found_fo, found_q, final = measure.ringing_fo_q(time, step_response(time, fo, q, size=-2.0, level=5.0))
+    assert found_fo == pytest.approx(fo, rel=0.01)
+    assert found_q == pytest.approx(q, rel=0.01)
+    assert final == pytest.approx(3.0, rel=1e-3)
+
+
+def test_ringing_of_uneven_time_steps():
+    time = np.sort(np.concatenate([np.linspace(0, 120e-6, 3001), np.linspace(0, 10e-6, 800)[1:-1] + 1e-9]))
+    found_fo, found_q, _ = measure.ringing_fo_q(time, step_response(time, 61e3, 2.0))
+    assert found_fo == pytest.approx(61e3, rel=0.01)
+    assert found_q == pytest.approx(2.0, rel=0.01)
+
+
+def test_ringing_rejects_a_flat_record():
+    time = np.linspace(0, 120e-6, 6001)
+    with pytest.raises(MeasureError, match="flat"):
+        measure.ringing_fo_q(time, np.full_like(time, 1e-6))
+
+
+def test_ringing_rejects_a_plain_exponential():
+    time = np.linspace(0, 120e-6, 6001)
+    with pytest.raises(MeasureError):
+        measure.ringing_fo_q(time, 1 - np.exp(-time / 10e-6))
+
+
+@pytest.mark.parametrize("count", [0, 1, 9])
+def test_ringing_rejects_too_few_points(count):
+    time = np.linspace(0, 120e-6, count)
+    with pytest.raises(MeasureError):
+        measure.ringing_fo_q(time, step_response(time, 61e3, 2.0))
+
+
+def test_ringing_rejects_a_value_that_is_not_finite():
+    time = np.linspace(0, 120e-6, 6001)
+    signal = step_response(time, 61e3, 2.0)
+    signal[300] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ringing_fo_q(time, signal)
+
+
+def test_step_figures(tmp_path):
+    write_step(tmp_path)
+    figures = measure.bench_step(tmp_path)
+    assert figures["fo_khz"] == pytest.approx(72.0, rel=0.01)
+    assert figures["q"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_step_change_keeps_its_sign():
+    time = np.linspace(0, 270e-6, 13501)
+    _, _, change = measure.step_fo_q(time, step_response(time, 61e3, 2.0, 150e-6, -30e-9, 1e-6), 150e-6, -0.02)
+    assert change == pytest.approx(-30e-9, rel=1e-3)
+
+
+def test_step_rejects_the_wrong_sign(tmp_path):
+    write_step(tmp_path, step_size=-0.02)
+    with pytest.raises(MeasureError, match="not the way of the step"):
+        measure.bench_step(tmp_path)
+
+
+def test_step_rejects_a_flat_record(tmp_path):
+    write_step(tmp_path, size=0.0)
+    with pytest.raises(MeasureError):
+        measure.bench_step(tmp_path)
+
+
+def test_step_rejects_a_record_with_too_few_points(tmp_path):
+    write_step(tmp_path, points=8)
+    with pytest.raises(MeasureError):
+        measure.bench_step(tmp_path)
+
+
+def test_step_rejects_an_output_still_moving():
+    time = np.linspace(0, 270e-6, 13501)
+    signal = step_response(time, 61e3, 2.0, 150e-6, 30e-9, 1e-6) + 20e-9 * np.exp(-time / 100e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.step_fo_q(time, signal, 150e-6, 0.02)
+
+
+def test_step_rejects_a_record_that_starts_late():
+    time = np.linspace(140e-6, 270e-6, 6501)
+    with pytest.raises(MeasureError):
+        measure.step_fo_q(time, step_response(time, 61e3, 2.0, 150e-6, 30e-9, 1e-6), 150e-6, 0.02)
+
+
+@pytest.mark.parametrize("text", [None, "step_time\n150e-6\n", "step_time step_size\n150e-6 garbled\n"])
+def test_step_needs_the_setup_file(tmp_path, text):
+    write_step(tmp_path)
+    if text is None:
+        (tmp_path / "step_setup.txt").unlink()
+    else:
+        (tmp_path / "step_setup.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_step(tmp_path)
+
+
+def test_step_fails_without_the_output_column(tmp_path):
+    write_step(tmp_path)
+    record = measure.read_table(tmp_path / "step.txt")
+    write_table(tmp_path / "step.txt", {"time": record["time"]})
+    with pytest.raises(MeasureError):
+        measure.bench_step(tmp_path)
