@@ -101,14 +101,19 @@ crossings: all
 # The ac bench over 16 seeds and the loops bench at each corner, then the crossings. Each signoff
 # sim runs one simulation at a time, so make -j2 runs two. The summary fails on a run without an
 # operating point and on an fo or Q outside its row.
+# At fast_hot the step bench of robustness/transient.toml, which solves no operating point, also
+# runs over the 16 seeds and at trim code 111. The summary prints its fo and Q beside the ac
+# bench's, and fails where they differ by more than 2%.
 ROBUSTNESS_CORNERS := tt slow_cold fast_hot
 ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log)
+ROBUSTNESS_STEP := build/robustness/step_fast_hot.log build/robustness/step_fast_hot_code_111.log
 
 robustness: all
 	@rm -rf build/robustness
-	@$(MAKE) --no-print-directory $(ROBUSTNESS_RUNS)
+	@$(MAKE) --no-print-directory $(ROBUSTNESS_RUNS) $(ROBUSTNESS_STEP)
 	-@$(MAKE) --no-print-directory crossings > /dev/null
-	python3 scripts/robustness.py $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%) build/crossings
+	python3 scripts/robustness.py $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%) build/crossings \
+	  --stand-in build/robustness/ac_fast_hot build/robustness/step_fast_hot build/robustness/step_fast_hot_code_111
 
 build/robustness/ac_%.log:
 	@mkdir -p build/robustness
@@ -119,6 +124,16 @@ build/robustness/loops_%.log:
 	@mkdir -p build/robustness
 	@echo "loops at $*"
 	-@signoff sim signoff/ilotra.toml loops --corner $* -j 1 --out build/robustness/loops_$* > $@ 2>&1
+
+build/robustness/step_fast_hot.log:
+	@mkdir -p build/robustness
+	@echo "step over 16 seeds at fast_hot"
+	-@signoff sim robustness/transient.toml step --corner fast_hot --samples 16 -j 1 --out build/robustness/step_fast_hot > $@ 2>&1
+
+build/robustness/step_fast_hot_code_111.log:
+	@mkdir -p build/robustness
+	@echo "step at fast_hot, trim code 111"
+	-@signoff sim robustness/transient.toml step --corner fast_hot --samples 0 --at trim_code=7 -j 1 --out build/robustness/step_fast_hot_code_111 > $@ 2>&1
 
 # Write the bench fixture's start-up ramp with the inner nets of the leaves
 build/start_nodes.spice: $(NETLISTS) build/lpf_core.extracted.spice benches/start_nodes.py

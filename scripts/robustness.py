@@ -97,12 +97,120 @@ def summarize(folders, bounds, needed=("fo_khz", "q")):
     return lines, problems
 
 
+def run_label(name):
+    """'seed N' for a mismatch sample's run folder, 'nominal' for any other."""
+    match = re.search(r"_sample_(\d+)$", name)
+    return f"seed {match.group(1)}" if match else "nominal"
+
+
+def run_order(name):
+    match = re.search(r"_sample_(\d+)$", name)
+    return (1, int(match.group(1))) if match else (0, 0)
+
+
+def bench_figures(folder, bench):
+    """{run name: figures or None} of one bench under a signoff sim output folder."""
+    return {name: figures(path) for found, name, path in runs(folder) if found == bench}
+
+
+def three_sigma(values):
+    """Mean minus and plus 3 sample sigma."""
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def stand_in(ac_folder, step_folder, code_folder, bounds, tolerance=0.02, target_khz=61.0):
+    """Lines and problems of the step bench standing in for the ac bench's missing runs.
+
+    Every seed of the ac bench needs a step run, every step run needs fo and Q inside their rows,
+    and where the ac bench has an operating point too, the step's fo and Q must lie within
+    tolerance of the ac figures. The nominal run is compared where the step bench has one.
+    """
+    lines, problems = [], []
+    ac = bench_figures(ac_folder, "ac")
+    step = bench_figures(step_folder, "step")
+    if not step:
+        problems.append(f"{step_folder}: no step runs")
+        return lines, problems
+    corner = re.sub(r"_sample_\d+$", "", min(step, key=run_order))
+
+    # Every run of the step bench beside the ac bench
+    lines.append(f"{corner}, step against ac (fo kHz, Q):")
+    filled = {"fo_khz": [], "q": []}
+    for name in sorted(set(step) | {name for name in ac if run_order(name)[0]}, key=run_order):
+        label = run_label(name)
+        measured = ac.get(name)
+        transient = step.get(name)
+        text = f"  {label:>8}: "
+        text += (f"ac {measured['fo_khz']:.4g} {measured['q']:.4g}" if measured and {"fo_khz", "q"} <= measured.keys()
+                 else "ac no operating point")
+        if transient is None or not {"fo_khz", "q"} <= transient.keys():
+            problems.append(f"{Path(step_folder).name}/step/{name}: no step figures")
+            lines.append(text + ", step failed")
+            continue
+        text += f", step {transient['fo_khz']:.4g} {transient['q']:.4g}"
+        for figure in ("fo_khz", "q"):
+            low, high = bounds[figure]
+            if not low <= transient[figure] <= high:
+                problems.append(f"{Path(step_folder).name}/step/{name}: {figure} {transient[figure]:.4g} "
+                                f"outside {low} to {high}")
+            if run_order(name)[0]:
+                filled[figure].append(transient[figure])
+        if measured and {"fo_khz", "q"} <= measured.keys():
+            deviations = {figure: transient[figure] / measured[figure] - 1 for figure in ("fo_khz", "q")}
+            text += f", step - ac {100 * deviations['fo_khz']:+.2f}% {100 * deviations['q']:+.2f}%"
+            problems += [f"{Path(step_folder).name}/step/{name}: {figure} {100 * deviation:+.2f}% from ac, "
+                         f"beyond {100 * tolerance:g}%" for figure, deviation in deviations.items()
+                         if abs(deviation) > tolerance]
+        lines.append(text)
+
+    # The pending rows from the step figures of every seed
+    seeds = len(filled["fo_khz"])
+    missing = [run_label(name) for name in sorted(ac, key=run_order)
+               if run_order(name)[0] and not (ac[name] and "fo_khz" in ac[name])]
+    gap = f"no ac operating point at {', '.join(missing)}" if missing else "every ac seed has an operating point"
+    for figure, row, unit in (("fo_khz", "fo", " kHz"), ("q", "q", "")):
+        values = filled[figure]
+        if seeds < 2:
+            problems.append(f"{corner}: {seeds} step seeds, too few for the {row} mismatch rows")
+            continue
+        low, high = three_sigma(values)
+        lines.append(f"{row}_mismatch_extremes at {corner}, step: {min(values):.4g} to {max(values):.4g}{unit} "
+                     f"over {seeds} seeds ({gap})")
+        lines.append(f"{row}_mismatch_3sigma at {corner}, step: {low:.4g} to {high:.4g}{unit}, mean and 3 sigma "
+                     f"of {seeds} seeds")
+        limit_low, limit_high = bounds[figure]
+        if not (limit_low <= low and high <= limit_high):
+            problems.append(f"{corner}: {row} mean and 3 sigma {low:.4g} to {high:.4g} outside "
+                            f"{limit_low} to {limit_high}")
+
+    # The trim row at code 111
+    code = bench_figures(code_folder, "step")
+    if len(code) != 1 or not re.search(r"_trim_code_7(\.0)?$", next(iter(code))):
+        problems.append(f"{code_folder}: not one step run at trim code 111 (trim_code=7)")
+    elif not (code[next(iter(code))] or {}).get("fo_khz"):
+        problems.append(f"{code_folder}: no step figures at trim code 111")
+    else:
+        fo = next(iter(code.values()))["fo_khz"]
+        lines.append(f"fo_trimmed at {corner}, code 111, step: fo {fo:.4g} kHz, "
+                     f"{100 * abs(fo - target_khz) / target_khz:.2f}% from {target_khz:g} kHz")
+    return lines, problems
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folders", nargs="+", type=Path)
+    parser.add_argument("--stand-in", nargs=3, type=Path, metavar=("AC", "STEP", "STEP_CODE"),
+                        help="the ac and step benches over the seeds of one corner, and the step bench at code 111")
     arguments = parser.parse_args()
-    lines, problems = summarize(arguments.folders, limits())
+    bounds = limits()
+    lines, problems = summarize(arguments.folders, bounds)
     print("\n".join(lines))
+    if arguments.stand_in:
+        lines, stand_in_problems = stand_in(*arguments.stand_in, bounds)
+        print("\n".join(lines))
+        problems += stand_in_problems
     if problems:
         print(f"{len(problems)} problems:")
         print("\n".join(f"  {problem}" for problem in problems))

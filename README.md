@@ -263,7 +263,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make picture` | redraws doc/lpf_core.png |
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
-| `make robustness` | runs the ac bench over 16 seeds and the loops bench at tt, slow_cold and fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows; use `make -j2 robustness` |
+| `make robustness` | runs the ac bench over 16 seeds and the loops bench at tt, slow_cold and fast_hot, the step bench over 16 seeds and at code 111 at fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows, and the step bench's fo and Q beside the ac bench's; use `make -j2 robustness` |
 | `make test` | the tests that CI runs |
 | `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
@@ -286,6 +286,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
 | client | fo_khz, q | the top netlist alone in a plain deck, as an integrator writes it: op, then AC from vid to iout |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
+| step | fo_khz, q | a 20 mV step on vid after a supply ramp from zero, with no operating point solved; fo and Q of the one pole pair fitted to the ringing (robustness/transient.toml, outside CI) |
 | budget | spice_error_db, snr_db, cross_term_db, td_match_db, split and source figures | command bench benches/budget.py: the noise budget at the corner's Io, UT and C against .noise of the whole filter |
 | model | fo_error_pct, fo_khz, q and the model's parameters | block runs for the parameters, the model's step response in Icarus, and the ac bench of the whole filter |
 | logic | failures | the trim register and the model in Icarus, with the reset test (no corners) |
@@ -359,7 +360,9 @@ signoff/pending lists every figure not yet met and every part not yet built, and
 The SNR stretch row misses 50 dB (see Noise budget). At fast_hot ngspice finds no operating point
 for seed 4 of the 16 mismatch seeds, so the four mismatch rows at the extremes stay open with the
 figures of the other runs, and the trim bench finds none at code 111, so the trim stretch row has no
-fast_hot figure. doc/design_notes.rst records the attempts. THD at full scale (a stretch row)
+fast_hot figure. The cause is ngspice's VBIC convergence test with the kit's npn13G2 card at
+hbt_bcs and 85 C, not the circuit, and the step bench gives fo and Q for those runs without an
+operating point (design notes, "Operating point from a dead start"). THD at full scale (a stretch row)
 misses -40 dB at slow_cold and tt. `make robustness` and `make crossings` reach an operating point
 in every other run (doc/crossings.rst).
 
