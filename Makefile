@@ -103,7 +103,7 @@ crossings: all
 # operating point and on an fo or Q outside its row.
 # At fast_hot the step bench of robustness/transient.toml, which solves no operating point, also
 # runs over the 16 seeds and at trim code 111. The summary prints its fo and Q beside the ac
-# bench's, and fails where they differ by more than 2%.
+# bench's, and fails where they differ by more than 1%.
 ROBUSTNESS_CORNERS := tt slow_cold fast_hot
 ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log)
 ROBUSTNESS_STEP := build/robustness/step_fast_hot.log build/robustness/step_fast_hot_code_111.log

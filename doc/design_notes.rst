@@ -488,11 +488,66 @@ for that: with the other 92 nets alone, every run went through gmin stepping and
 operating point (ac bench, 16 seeds), and with c4 and m9 added the same seed converged by Newton's
 iteration alone.
 
-At fast_hot Newton's iteration from the same start still fails. Every node voltage settles to within
-3e-8 V, the largest step being at the substrate nodes s1 of the PTAT cell's npn13G2, which flip
-between -3e-8 and +7e-10 V, and the iteration limit runs out; 400 iterations or abstol = 1e-11 do
-not change that (nominal ac deck, ngdebug). Those runs fall back on gmin stepping, with the
-outcome described above.
+At fast_hot Newton's iteration from the same start still does not converge, and gmin stepping
+decides the operating point, with the outcome described above. The cause is the kit's model, not
+the circuit: ngspice's VBIC convergence test does not settle with the npn13G2 card at the hbt_bcs
+corner and 85 C, where cornerHBT.lib scales the emitter resistance by vbic_re = 0.73. The node
+voltages themselves settle far below vntol, and a looser abstol, reltol or vntol does not help, so
+the iteration limit runs out on the device's own test.
+
+The runs below find that card. They are copies of the two decks that
+`signoff sim signoff/ilotra.toml ac --corner fast_hot --samples 16` wrote, the nominal one and the
+one of seed 4, which has no operating point (schematic blocks with the extracted core). Each copy
+differs from the deck as run in one place and ran by hand in ngspice with the same start file. A
+library at typical is the kit's typical section of the same corner file, its mismatch section for
+seed 4. For the hbt_bcs factors the copy carries the section's parameters itself, with one factor
+set to 1.0, ahead of the `.include` of sg13g2_hbt_mod.lib (sg13g2_hbt_mod_mismatch.lib for seed 4),
+as the corner file does. For one block, `.param vbic_re=1.0` inside that block's subcircuit gives
+its npn13G2 instances typical re, since ngspice passes the parameter down to the instances within.
+The kit was not edited. Newton tells whether the bench's operating point converged without gmin or
+source stepping, and the operating point column gives the ac bench's fo where there is one.
+
+========================================  =======  ===============  =======  ===============
+Change in the copied deck                 Nominal                   Seed 4
+----------------------------------------  ------------------------  ------------------------
+\                                         Newton   Operating point  Newton   Operating point
+========================================  =======  ===============  =======  ===============
+none, the deck as run                     no       yes, 72.32 kHz   no       no
+MOS lv library at typical                 no       yes, 72.03 kHz   no       yes, 73.95 kHz
+MOS hv library at typical                 no       yes, 72.30 kHz   no       yes, 74.24 kHz
+HBT library at typical                    yes      yes, 71.85 kHz   yes      yes, 73.77 kHz
+resistor library at typical               no       yes, 65.17 kHz   no       yes, 66.92 kHz
+diode library at typical                  no       yes, 72.32 kHz   no       no
+capacitor library at typical              no       yes, 65.24 kHz   no       yes, 67.00 kHz
+27 C                                      yes      yes, 72.89 kHz   yes      yes, 74.78 kHz
+hbt_bcs written into the deck, unchanged  no       yes, 72.32 kHz   no       no
+hbt_bcs, vbic_re = 1.0                    yes      yes, 72.32 kHz   yes      yes, 74.26 kHz
+hbt_bcs, vbic_cje = 1.0                   no       yes, 72.29 kHz   no       yes, 74.24 kHz
+hbt_bcs, vbic_cjc = 1.0                   no       yes, 72.27 kHz   no       yes, 74.21 kHz
+hbt_bcs, vbic_cjcp = 1.0                  no       yes, 72.31 kHz   no       no
+hbt_bcs, vbic_is = 1.0                    no       yes, 72.19 kHz   no       yes, 74.13 kHz
+hbt_bcs, vbic_ibei = 1.0                  no       yes, 72.10 kHz   no       yes, 74.04 kHz
+hbt_bcs, vbic_rcx = 1.0                   no       yes, 72.32 kHz   no       yes, 74.26 kHz
+hbt_bcs, vbic_rbx = 1.0                   no       yes, 72.32 kHz   no       yes, 74.26 kHz
+hbt_bcs, vbic_tf = 1.0                    no       yes, 72.32 kHz   no       no
+hbt_bcs, every sgp_mpa factor = 1.0       no       yes, 72.32 kHz   no       no
+vbic_re = 1.0 in ptat_bias                no       yes, 72.32 kHz   no       yes, 74.26 kHz
+vbic_re = 1.0 in lpf_core                 no       yes, 72.32 kHz   no       yes, 74.26 kHz
+vbic_re = 1.0 in ptat_bias and lpf_core   yes      yes, 72.32 kHz   yes      yes, 74.26 kHz
+vbic_re = 1.0 in bias_sources             no       yes, 72.32 kHz   no       no
+========================================  =======  ===============  =======  ===============
+
+Newton's iteration converges with the HBT library at typical, at 27 C, and with vbic_re = 1.0
+alone, and with nothing else. Within one deck it needs typical re on the npn13G2 of ptat_bias and
+lpf_core together. vbic_re barely moves the operating point: fo changes by 0.5 Hz in the nominal
+deck, and seed 4, which has no operating point as run, lands on 74.26 kHz and Q 2.108. Where
+Newton's iteration does not converge, gmin stepping reaches seed 4 after some changes and not
+after others, unrelated to what the change does. Changes that leave the DC equations and the
+supply ramp alone (the diode library, which no device uses, and the sgp_mpa factors of pnpMPA)
+fail exactly as the deck as run does, while any change that moves the ramp's end state by a little
+gives gmin stepping another path. The rows cannot take a deck with typical re, because the kit's
+cards and the corners stay as they are, so the step bench of the next section stands in for the
+runs without an operating point.
 
 Figures from `signoff sim signoff/ilotra.toml ac --samples 16` and the loops bench at each corner,
 run as in `make robustness` (extracted core, M10 in place, 94-net start). In these runs Vramp had
@@ -537,6 +592,46 @@ also converged, and one of seed 6 did not; rshunt is not used. The start-up benc
 gives the same t90 (9.81 and 41.94 us) after the shorter ramp. The figures of the 48 runs after
 this change are under "Robustness runs" below.
 
+Step response in place of the operating point
+---------------------------------------------
+The step bench measures fo and Q without solving an operating point, for the runs that ngspice's
+DC solution leaves without one. Like the startup bench, it ramps the supply from every node at zero.
+At 150 us it steps vid by 20 mV in 100 ns and records iout for 100 us more. benches/measure.py fits
+one damped pole pair, a level plus exp(-s t) (a cos wd t + b sin wd t), to the record from 1 us
+after the step, and gives fo = sqrt(s^2 + wd^2) / 2 pi and Q = pi fo / s. It refuses a record
+that drifts by more than 1% of the step's change in the 20 us before the step, one that moves
+against the step, and one that a single pole pair does not fit within 2% rms. A 40 mV step moved
+fo and Q at tt by 0.01%, so the response is linear at 20 mV.
+
+The bench lives in robustness/transient.toml, which includes the sign-off configuration, so CI's
+sign-off run does not pick it up; `make robustness` runs it at fast_hot. Each figure below is a
+`signoff sim` run of the step bench (schematic blocks with the extracted core), compared with
+the ac bench's run at the same corner and seed. Where the ac bench has no operating point, the
+figure in brackets and the comparison come from the ac bench's copied deck with vbic_re = 1.0, as
+in the table above; for code 111 that copy is of the ac bench run with `--at trim_code=7`, which
+has no operating point either, as the trim bench has none at that code.
+
+===================================  ==============  ==============  ==============  ==============  ================================
+Runs                                 ac fo, kHz      Step fo, kHz    ac Q            Step Q          Step against ac, fo and Q
+===================================  ==============  ==============  ==============  ==============  ================================
+fast_hot, nominal                    72.32           72.57           2.052           2.046           +0.36%, -0.29%
+fast_hot, 15 seeds with an op point  68.66 to 74.64  68.91 to 74.91  1.948 to 2.146  1.943 to 2.141  +0.33 to +0.37%, -0.22 to -0.31%
+fast_hot, seed 4                     none (74.26)    74.52           none (2.108)    2.102           +0.35%, -0.28%
+fast_hot, code 111                   none (67.18)    67.43           none (2.046)    2.041           +0.38%, -0.25%
+tt, nominal                          58.86           59.05           2.037           2.031           +0.33%, -0.30%
+tt, 16 seeds                         55.87 to 60.78  56.06 to 60.98  1.920 to 2.150  1.915 to 2.144  +0.30 to +0.34%, -0.20 to -0.28%
+===================================  ==============  ==============  ==============  ==============  ================================
+
+The step bench reads fo 0.30 to 0.38% higher and Q 0.20 to 0.31% lower than the ac bench in
+every run, seed 4 and code 111 included. The offset lies in the ac bench's measure, which takes fo
+where the phase reaches -90 degrees and Q from the gain there, so the lag of the poles above the
+pair moves both. A pole pair with a pure delay, fitted by hand to the nominal ac responses up to
+400 kHz, gives 72.59 kHz and 2.045 at fast_hot and 59.09 kHz and 2.029 at tt, within 0.1% of the
+step bench, with 29 and 31 ns of delay. Over all 16 seeds
+at fast_hot the step bench gives fo 68.91 to 74.91 kHz (mean and 3 sigma 68.01 to 77.67 kHz) and
+Q 1.943 to 2.141 (1.891 to 2.228), inside the mismatch rows, and at code 111 fo 67.43 kHz.
+Each step run takes about a minute on one thread, against about 30 s for the ac bench.
+
 Client deck start
 -----------------
 The client deck started from three nodesets (vbp, vbpc and vbn) reached its operating point at
@@ -568,4 +663,6 @@ crossings, four benches    30 of 30          47.60 to 73.23     1.985 to 2.056  
 Seed 4 at fast_hot has no operating point: dynamic and true gmin stepping and source stepping fail
 from the ramp's end, as in the whole signoff run. Every fast_hot run goes through gmin stepping
 (17 of 17 ac runs in the whole run), while none at tt or slow_cold does, so the fast_hot mismatch
-rows stay pending with their figures. Every figure that was measured lies inside its row.
+rows stay pending with their figures. Every figure that was measured lies inside its row. The cause
+is the npn13G2 card at hbt_bcs and 85 C (see "Operating point from a dead start"), and
+`make robustness` now also runs the step bench at fast_hot and prints its figures beside those rows.

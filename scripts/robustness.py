@@ -120,7 +120,7 @@ def three_sigma(values):
     return mean - 3 * sigma, mean + 3 * sigma
 
 
-def stand_in(ac_folder, step_folder, code_folder, bounds, tolerance=0.02, target_khz=61.0):
+def stand_in(ac_folder, step_folder, code_folder, bounds, tolerance=0.01):
     """Lines and problems of the step bench standing in for the ac bench's missing runs.
 
     Every seed of the ac bench needs a step run, every step run needs fo and Q inside their rows,
@@ -192,9 +192,9 @@ def stand_in(ac_folder, step_folder, code_folder, bounds, tolerance=0.02, target
     elif not (code[next(iter(code))] or {}).get("fo_khz"):
         problems.append(f"{code_folder}: no step figures at trim code 111")
     else:
-        fo = next(iter(code.values()))["fo_khz"]
-        lines.append(f"fo_trimmed at {corner}, code 111, step: fo {fo:.4g} kHz, "
-                     f"{100 * abs(fo - target_khz) / target_khz:.2f}% from {target_khz:g} kHz")
+        name, values = next(iter(code.items()))
+        lines.append(f"fo_trimmed at {re.sub(r'_trim_code_.*$', '', name)}, code 111, step: "
+                     f"fo {values['fo_khz']:.4g} kHz, Q {values.get('q', math.nan):.4g}")
     return lines, problems
 
 

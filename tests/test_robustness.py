@@ -108,7 +108,7 @@ def test_step_fills_the_seed_without_an_operating_point(tmp_path):
     assert any(line.startswith("fo_mismatch_extremes at fast_hot, step: 71.2 to 72.6 kHz over 3 seeds "
                                "(no ac operating point at seed 3)") for line in lines)
     assert any(line.startswith("q_mismatch_extremes at fast_hot, step: 1.96 to 2.1 over 3 seeds") for line in lines)
-    assert any("fo_trimmed at fast_hot, code 111, step: fo 66 kHz, 8.20% from 61 kHz" in line for line in lines)
+    assert "fo_trimmed at fast_hot, code 111, step: fo 66 kHz, Q 2.02" in lines
 
 
 def test_step_three_sigma_known_answer(tmp_path):
