@@ -98,17 +98,21 @@ crossings: all
 	status=$$?; cat build/crossings.log; exit $$status
 
 # Check that every operating point converges, outside CI
-# The ac bench over 16 seeds and the loops bench at each corner, then the crossings. Each signoff
-# sim runs one simulation at a time, so make -j2 runs two. The summary fails on a run without an
-# operating point and on an fo or Q outside its row.
+# The ac bench over 16 seeds, the loops bench and the 16 client deck variants at each corner, then
+# the crossings. Each signoff sim runs one simulation at a time, so make -j2 runs two. The summary
+# fails on a run without an operating point, on a client variant that is not at the live one, and
+# on an fo or Q outside its row.
 ROBUSTNESS_CORNERS := tt slow_cold fast_hot
-ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log)
+ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log) \
+	$(ROBUSTNESS_CORNERS:%=build/robustness/client_%.log)
+CLIENT_VARIANTS := --at supply_ohm=0,10 --at controlled_inputs=0,1 --at trim_ohm=0,1000 --at start_lines=0,1
 
 robustness: all
 	@rm -rf build/robustness
 	@$(MAKE) --no-print-directory $(ROBUSTNESS_RUNS)
 	-@$(MAKE) --no-print-directory crossings > /dev/null
-	python3 scripts/robustness.py $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%) build/crossings
+	python3 scripts/robustness.py $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%) build/crossings \
+		--client $(ROBUSTNESS_CORNERS:%=build/robustness/client_%)
 
 build/robustness/ac_%.log:
 	@mkdir -p build/robustness
@@ -119,6 +123,11 @@ build/robustness/loops_%.log:
 	@mkdir -p build/robustness
 	@echo "loops at $*"
 	-@signoff sim signoff/ilotra.toml loops --corner $* -j 1 --out build/robustness/loops_$* > $@ 2>&1
+
+build/robustness/client_%.log:
+	@mkdir -p build/robustness
+	@echo "client deck variants at $*"
+	-@signoff sim robustness/client.toml client_variants --corner $* --samples 0 -j 1 $(CLIENT_VARIANTS) --out build/robustness/client_$* > $@ 2>&1
 
 # Write the bench fixture's start-up ramp with the inner nets of the leaves
 build/start_nodes.spice: $(NETLISTS) build/lpf_core.extracted.spice benches/start_nodes.py

@@ -11,6 +11,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"could not be simulated|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+
+# Io of the live operating point at each corner, in uA
+# The PTAT cell sets Io alone, so these hold whatever the core and the sources around it become.
+CORNER_IO_UA = {"tt": 1.0, "slow_cold": 0.83, "fast_hot": 1.33}
+IO_SHARE = 0.2
+IOUT_SHARE = 0.1
+VLIFT_RANGE_V = (0.15, 0.5)
+
+CLIENT_BENCH = "client_variants"
+VARIANT_WORDS = {
+    "supply_ohm": lambda value: "straight" if value == 0 else f"{value:g} ohm",
+    "controlled_inputs": lambda value: "controlled" if value else "independent",
+    "trim_ohm": lambda value: "tied" if value == 0 else f"{value / 1e3:g} kohm",
+    "start_lines": lambda value: "lines" if value else "none",
+}
 
 
 def limits(path=ROOT / "signoff" / "ilotra.limits.toml"):
@@ -97,11 +113,126 @@ def summarize(folders, bounds, needed=("fo_khz", "q")):
     return lines, problems
 
 
+def live(corner, io_ua, iout_ua, vlift_v):
+    """Whether an operating point is the live one, and why not.
+
+    Live means Io within 20% of the corner's Io, iout within 10% of Io, and vlift at its lifted level.
+    A dead start or a state that holds only under gmin has Io near zero or the output stuck.
+    """
+    if corner not in CORNER_IO_UA:
+        return False, f"no Io known for corner {corner}"
+    nominal = CORNER_IO_UA[corner]
+    if not abs(io_ua - nominal) <= IO_SHARE * nominal:
+        return False, f"Io {io_ua:.4g} uA, not within {IO_SHARE:.0%} of {nominal:g} uA"
+    if not abs(iout_ua - io_ua) <= IOUT_SHARE * io_ua:
+        return False, f"iout {iout_ua:.4g} uA, not within {IOUT_SHARE:.0%} of Io"
+    low, high = VLIFT_RANGE_V
+    if not low <= vlift_v <= high:
+        return False, f"vlift {vlift_v:.4g} V, outside {low:g} to {high:g} V"
+    return True, ""
+
+
+def variant(name):
+    """Corner and settings of a client variant run from its folder name, or None."""
+    for corner in sorted(CORNER_IO_UA, key=len, reverse=True):
+        if not name.startswith(corner + "_"):
+            continue
+        pairs = re.findall(rf"([a-z]+(?:_[a-z]+)*)_({NUMBER})(?:_|$)", name[len(corner) + 1:])
+        settings = {key: float(value) for key, value in pairs}
+        if sorted(settings) == sorted(VARIANT_WORDS):
+            return corner, settings
+    return None
+
+
+def reached_by(run_log):
+    """How ngspice reached the first operating point: newton, gmin or source stepping."""
+    first = run_log.split("io_ua", 1)[0]
+    if "source stepping completed" in first.lower():
+        return "source"
+    if "gmin stepping completed" in first.lower():
+        return "gmin"
+    return "newton"
+
+
+def client_run(path, corner, bounds):
+    """Figures of one client variant run, and why it fails, empty when it passes."""
+    if not (path / "run.log").is_file():
+        return {}, "no run.log"
+    if FAILURE.search((path / "run.log").read_text(errors="replace")):
+        return {}, "no operating point"
+    if not (path / "post.log").is_file():
+        return {}, "no post.log"
+    found = figures(path)
+    if found is None:
+        return {}, "garbled figures"
+    for needed in ("io_ua", "iout_ua", "vlift_v", "fo_khz", "q"):
+        if needed not in found:
+            return found, f"no {needed}"
+    alive, reason = live(corner, found["io_ua"], found["iout_ua"], found["vlift_v"])
+    if not alive:
+        return found, f"not live, {reason}"
+    for figure in ("fo_khz", "q"):
+        low, high = bounds[figure]
+        if not low <= found[figure] <= high:
+            return found, f"{figure} {found[figure]:.4g} outside {low} to {high}"
+    return found, ""
+
+
+def client_variants(folders, bounds):
+    """One line per client variant and corner, and the list of problems."""
+    lines = [f"{'corner':<10} {'supply':<9} {'inputs':<12} {'trim':<7} {'start':<6} {'op':<5} {'by':<7} "
+             f"{'Io uA':>7} {'iout uA':>8} {'vlift V':>8} {'fo kHz':>7} {'Q':>6}  result"]
+    problems, runs_seen = [], 0
+    corners = list(CORNER_IO_UA)
+    for folder in folders:
+        bench = Path(folder) / "spec" / CLIENT_BENCH
+        found = [run for run in bench.iterdir() if run.is_dir()] if bench.is_dir() else []
+        if not found:
+            problems.append(f"{folder}: no {CLIENT_BENCH} runs")
+            lines.append(f"{folder}: FAIL, no {CLIENT_BENCH} runs")
+            continue
+        parsed = []
+        for path in found:
+            run = variant(path.name)
+            if run is None:
+                problems.append(f"{path}: not a client variant at a known corner")
+                lines.append(f"{path.name}: FAIL, not a client variant at a known corner")
+                continue
+            parsed.append((corners.index(run[0]), [run[1][key] for key in VARIANT_WORDS], run[0], path))
+        for _, settings, corner, path in sorted(parsed):
+            runs_seen += 1
+            values, failure = client_run(path, corner, bounds)
+            words = [describe(value) for describe, value in zip(VARIANT_WORDS.values(), settings)]
+            alive = all(key in values for key in ("io_ua", "iout_ua", "vlift_v")) and \
+                live(corner, values["io_ua"], values["iout_ua"], values["vlift_v"])[0]
+            method = reached_by((path / "run.log").read_text(errors="replace")) if alive else "-"
+            numbers = [f"{values[key]:{width}.{digits}f}" if key in values else f"{'-':>{width}}"
+                       for key, width, digits in (("io_ua", 7, 4), ("iout_ua", 8, 4), ("vlift_v", 8, 4),
+                                                  ("fo_khz", 7, 2), ("q", 6, 3))]
+            result = f"FAIL, {failure}" if failure else "pass, fo and Q inside"
+            lines.append(f"{corner:<10} {words[0]:<9} {words[1]:<12} {words[2]:<7} {words[3]:<6} "
+                         f"{'live' if alive else 'none':<5} {method:<7} {' '.join(numbers)}  {result}")
+            if failure:
+                problems.append(f"{CLIENT_BENCH}/{path.name}: {failure}")
+    passed = runs_seen - sum(problem.startswith(CLIENT_BENCH + "/") for problem in problems)
+    lines.append(f"client variants: {passed} of {runs_seen} runs live, with fo and Q inside")
+    return lines, problems
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("folders", nargs="+", type=Path)
+    parser.add_argument("folders", nargs="*", type=Path)
+    parser.add_argument("--client", nargs="+", type=Path, default=[],
+                        help="signoff sim folders of the client_variants bench")
     arguments = parser.parse_args()
-    lines, problems = summarize(arguments.folders, limits())
+    if not arguments.folders and not arguments.client:
+        parser.error("no folders")
+    bounds = limits()
+    lines, problems = summarize(arguments.folders, bounds) if arguments.folders else ([], [])
+    if arguments.client:
+        client_lines, client_problems = client_variants(arguments.client, bounds)
+        lines += client_lines
+        problems += client_problems
     print("\n".join(lines))
     if problems:
         print(f"{len(problems)} problems:")

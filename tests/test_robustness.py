@@ -70,3 +70,111 @@ def test_loop_margins(tmp_path):
     lines, problems = robustness.summarize([tmp_path], BOUNDS)
     assert problems == []
     assert "pm_min_deg 75.3 to 75.3" in lines[0]
+
+
+# Client deck variants
+
+LIVE_TT = "io_ua = 1.0018\niout_ua = 0.99463\nvlift_v = 0.28983\n"
+RAMP_NOTES = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+AC_FIGURES = "fo_khz = 58.88\nq = 2.036\n"
+
+
+def variant_name(corner="tt", supply=10, controlled=1, trim=1000, start=1):
+    return (f"{corner}_controlled_inputs_{float(controlled)}_start_lines_{float(start)}"
+            f"_supply_ohm_{float(supply)}_trim_ohm_{float(trim)}")
+
+
+def write_variant(top, name, run_log=RAMP_NOTES + LIVE_TT, post=AC_FIGURES):
+    write_run(top, robustness.CLIENT_BENCH, name, run_log=run_log, post=post)
+
+
+def test_live_at_each_corner():
+    assert robustness.live("tt", 1.0018, 0.9946, 0.2898) == (True, "")
+    assert robustness.live("slow_cold", 0.8273, 0.8231, 0.2623)[0]
+    assert robustness.live("fast_hot", 1.3344, 1.3229, 0.3512)[0]
+
+
+def test_dead_or_halved_states_are_not_live():
+    assert not robustness.live("tt", 1e-6, 1e-6, 0.2898)[0]
+    assert not robustness.live("tt", 0.5, 0.5, 0.145)[0]
+    assert not robustness.live("tt", 2.0, 2.0, 0.58)[0]
+    assert not robustness.live("tt", 1.0, 0.0, 0.29)[0]
+    assert not robustness.live("tt", 1.0, -1.0, 0.29)[0]
+    assert not robustness.live("tt", 1.0, 1.0, 0.0)[0]
+    assert not robustness.live("tt", float("nan"), 1.0, 0.29)[0]
+
+
+def test_slow_cold_io_is_not_live_at_fast_hot():
+    assert not robustness.live("fast_hot", 0.8273, 0.8231, 0.2623)[0]
+    assert not robustness.live("unknown_corner", 1.0, 1.0, 0.29)[0]
+
+
+def test_variant_from_folder_name():
+    corner, settings = robustness.variant(variant_name("slow_cold", supply=0, controlled=0, trim=0, start=1))
+    assert corner == "slow_cold"
+    assert settings == {"supply_ohm": 0, "controlled_inputs": 0, "trim_ohm": 0, "start_lines": 1}
+    assert robustness.variant("slow_cold_sample_3") is None
+    assert robustness.variant("tt_controlled_inputs_1.0_start_lines_1.0") is None
+
+
+def test_a_live_variant_passes(tmp_path):
+    write_variant(tmp_path, variant_name())
+    lines, problems = robustness.client_variants([tmp_path], BOUNDS)
+    print("\n".join(lines))
+    assert problems == []
+    assert lines[1].split()[:8] == ["tt", "10", "ohm", "controlled", "1", "kohm", "lines", "live"]
+    assert "gmin" in lines[1] and "1.0018" in lines[1] and "58.88" in lines[1] and "pass" in lines[1]
+    assert lines[-1] == "client variants: 1 of 1 runs live, with fo and Q inside"
+
+
+def test_newton_alone_is_named(tmp_path):
+    write_variant(tmp_path, variant_name(), run_log=LIVE_TT + RAMP_NOTES)
+    lines, _ = robustness.client_variants([tmp_path], BOUNDS)
+    assert " newton " in lines[1]
+
+
+def test_failed_operating_point_prints_as_a_failure(tmp_path):
+    write_variant(tmp_path, variant_name("slow_cold", start=0),
+                  run_log="Error: The operating point could not be simulated successfully.\n", post=None)
+    lines, problems = robustness.client_variants([tmp_path], BOUNDS)
+    print("\n".join(lines))
+    assert "FAIL, no operating point" in lines[1]
+    assert " none " in lines[1]
+    assert len(problems) == 1
+    assert lines[-1] == "client variants: 0 of 1 runs live, with fo and Q inside"
+
+
+def test_dead_state_fails_although_ngspice_converged(tmp_path):
+    write_variant(tmp_path, variant_name(), run_log=RAMP_NOTES + "io_ua = 2e-06\niout_ua = 1e-06\nvlift_v = 0.0\n")
+    lines, problems = robustness.client_variants([tmp_path], BOUNDS)
+    assert "FAIL, not live" in lines[1]
+    assert len(problems) == 1
+
+
+def test_missing_files_and_figures_fail(tmp_path):
+    write_variant(tmp_path, variant_name(supply=0), post=None)
+    write_variant(tmp_path, variant_name(trim=0), post="fo_khz = 58.88\n")
+    write_variant(tmp_path, variant_name(controlled=0), run_log=RAMP_NOTES + "io_ua = 1.0018\n")
+    write_variant(tmp_path, variant_name(start=0), post="fo_khz = nan\nq = 2.0\n")
+    lines, problems = robustness.client_variants([tmp_path], BOUNDS)
+    print("\n".join(lines))
+    assert len(problems) == 4
+    assert any(problem.endswith("no post.log") for problem in problems)
+    assert any(problem.endswith("no q") for problem in problems)
+    assert any(problem.endswith("no iout_ua") for problem in problems)
+    assert any(problem.endswith("garbled figures") for problem in problems)
+    assert sum("FAIL" in line for line in lines) == 4
+
+
+def test_figures_outside_their_rows_fail(tmp_path):
+    write_variant(tmp_path, variant_name(), post="fo_khz = 29.4\nq = 2.036\n")
+    write_variant(tmp_path, variant_name(start=0), post="fo_khz = 58.88\nq = 4.07\n")
+    _, problems = robustness.client_variants([tmp_path], BOUNDS)
+    assert any("fo_khz 29.4 outside" in problem for problem in problems)
+    assert any("q 4.07 outside" in problem for problem in problems)
+
+
+def test_a_folder_without_client_runs_fails(tmp_path):
+    lines, problems = robustness.client_variants([tmp_path / "missing"], BOUNDS)
+    assert problems == [f"{tmp_path / 'missing'}: no client_variants runs"]
+    assert "FAIL" in lines[1]
