@@ -539,16 +539,103 @@ this change are under "Robustness runs" below.
 
 Client deck start
 -----------------
-The client deck started from three nodesets (vbp, vbpc and vbn) reached its operating point at
-every corner before the lower vbpc and the larger Q1 to Q6 were merged. After the merge the same
-deck had no operating point at any corner in the whole signoff run: the vbpc guess of VDD - 1.25 V
-was 0.18 V above the new level, and the measure also needed the sweep to reach 30 MHz for
-stopband_db. With vbpc at VDD - 1.43 V and the sweep to 100 MHz, tt still failed (dynamic and true
-gmin stepping, then source stepping). Adding the ten lines between the blocks left slow_cold without
-an operating point. Adding the core's inner nets c4 and m9 as well, which the bench fixture had
-also needed, gave fo 58.88, 48.71 and 72.35 kHz at tt, slow_cold and fast_hot (signoff sim client),
-each through dynamic gmin stepping. The client row is met, but a plain deck still depends on gmin
-stepping, so the README tells an integrator to fall back on a supply ramp.
+The fifteen start lines of the README had been run in one plain deck only. benches/client_variants.sp
+places the top netlist alone in sixteen variants: the supply straight or through 10 ohm, the inputs
+from two independent sources or from one differential source through two controlled sources, each
+pin through 1 kohm, and the trim pins tied to vssa or through 1 kohm, each with and without the
+fifteen lines. `make robustness` runs them through `signoff sim robustness/client.toml` at tt,
+slow_cold and fast_hot, on the extracted core and the schematics of the other blocks (commit
+19b0375, 8 min 12 s with make -j2). scripts/robustness.py calls a run live when Io lies within 20% of
+its corner's value (1.0, 0.83 and 1.33 uA), iout within 10% of Io, and vlift between 0.15 and 0.5 V.
+Every run that converged is live, and each corner's live runs agree to the digits shown.
+
+============================================  =========  ==================  ======  =======  =====
+Variant                                       Corner     Operating point     Io, uA  fo, kHz  Q
+============================================  =========  ==================  ======  =======  =====
+straight, independent, trim tied, no lines    tt         no
+straight, independent, trim tied, lines       tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, independent, trim 1 kohm, no lines  tt         no
+straight, independent, trim 1 kohm, lines     tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, controlled, trim tied, no lines     tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, controlled, trim tied, lines        tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, controlled, trim 1 kohm, no lines   tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, controlled, trim 1 kohm, lines      tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, independent, trim tied, no lines      tt         no
+10 ohm, independent, trim tied, lines         tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, independent, trim 1 kohm, no lines    tt         no
+10 ohm, independent, trim 1 kohm, lines       tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, controlled, trim tied, no lines       tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, controlled, trim tied, lines          tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, controlled, trim 1 kohm, no lines     tt         yes, gmin stepping  1.0018  58.88    2.036
+10 ohm, controlled, trim 1 kohm, lines        tt         yes, gmin stepping  1.0018  58.88    2.036
+straight, independent, trim tied, no lines    slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+straight, independent, trim tied, lines       slow_cold  no
+straight, independent, trim 1 kohm, no lines  slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+straight, independent, trim 1 kohm, lines     slow_cold  no
+straight, controlled, trim tied, no lines     slow_cold  no
+straight, controlled, trim tied, lines        slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+straight, controlled, trim 1 kohm, no lines   slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+straight, controlled, trim 1 kohm, lines      slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+10 ohm, independent, trim tied, no lines      slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+10 ohm, independent, trim tied, lines         slow_cold  no
+10 ohm, independent, trim 1 kohm, no lines    slow_cold  no
+10 ohm, independent, trim 1 kohm, lines       slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+10 ohm, controlled, trim tied, no lines       slow_cold  no
+10 ohm, controlled, trim tied, lines          slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+10 ohm, controlled, trim 1 kohm, no lines     slow_cold  no
+10 ohm, controlled, trim 1 kohm, lines        slow_cold  yes, gmin stepping  0.8273  48.71    2.013
+straight, independent, trim tied, no lines    fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, independent, trim tied, lines       fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, independent, trim 1 kohm, no lines  fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, independent, trim 1 kohm, lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, controlled, trim tied, no lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, controlled, trim tied, lines        fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, controlled, trim 1 kohm, no lines   fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+straight, controlled, trim 1 kohm, lines      fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, independent, trim tied, no lines      fast_hot   no
+10 ohm, independent, trim tied, lines         fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, independent, trim 1 kohm, no lines    fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, independent, trim 1 kohm, lines       fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, controlled, trim tied, no lines       fast_hot   no
+10 ohm, controlled, trim tied, lines          fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, controlled, trim 1 kohm, no lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+10 ohm, controlled, trim 1 kohm, lines        fast_hot   yes, gmin stepping  1.3344  72.35    2.051
+============================================  =========  ==================  ======  =======  =====
+
+With the lines 21 of 24 runs reached the operating point, without them 14 of 24, and every one of
+them through dynamic gmin stepping. The failures follow details that leave the circuit alone. At
+slow_cold the lines fail in three of the four variants with independent sources, and with a 10 ohm
+supply and independent sources the trim pins' 1 kohm alone turns failure into success.
+benches/client.sp, which differs from the variant with a straight supply, independent sources, tied
+trim pins and the lines only in node names, saved vectors and the order of its lines, reaches the operating point at all three
+corners (signoff sim client, fo 58.88, 48.71 and 72.35 kHz), where that variant fails at slow_cold.
+
+No single line leads Newton's iteration astray. Op-only reruns of the eight slow_cold decks of a
+run identical to the one above (ngspice by hand on the decks that signoff wrote, with the start block
+swapped) gave 3 failures with all fifteen lines,
+and 3, 6, 3, 5 and 4 failures with the line of a, b, b5, c4 or c6 left out. The fourteen lines
+without a also failed in two tt variants in a signoff run of all sixteen, so the line stays. Starting the fifteen nets
+at their exact slow_cold levels still needed gmin stepping in the variant with independent sources,
+a straight supply and tied trim pins. Newton's iteration converged there without gmin stepping only
+when the inner nets of ptat_bias, bias_sources, vi_input and out_mirror were started as well (the
+fixture's 92 start nets at their live levels), and leaving any one of those four blocks out brought
+gmin stepping back. No short list of lines can hold in every deck, because each depends on where
+gmin stepping lands.
+
+A start from a supply ramp needs no list of nets. Each of the eight decks without lines at each
+corner ran once by hand with its supply given pwl(0 0 10u VDD), a 60 us transient with uic at a 50 ns
+step stopped at 59 us, and ngspice's wrnodev, which wrote every node as an .ic line. The same deck
+then started its operating point from those lines turned into .nodeset. Newton's iteration
+converged without gmin stepping in all eight variants at tt and at slow_cold, on the live points
+of the table. At fast_hot Newton's iteration does not end from any start (*Ilotra design review*,
+section "Review of the operating-point work", finding 31), and gmin stepping reached the live point
+in seven variants and failed in the one with independent sources, a 10 ohm supply and tied trim
+pins, which the fifteen lines start. Two other ways to a start failed by hand at tt: ngspice's
+transient operating point with its own supply ramp (optran with a 10 us ramp) stopped with a
+timestep too small, and the same without a ramp, over a pwl supply, ended on a dead state with
+Io below 1 fA. `.option nodedamping` with the fifteen lines left two of eight slow_cold variants
+without an operating point. The README therefore gives the ramp's start first and the fifteen lines
+as the fallback, with these counts.
 
 Robustness runs
 ---------------

@@ -167,10 +167,28 @@ ilotra_wire_loads, and the bench fixture places it by hierarchical name. Place i
 your netlist has nothing for those nets, and leave it out when your own extraction covers them, so
 that they are not counted twice.
 
-From an all-zero start, ngspice finds no operating point for the filter: with the gate lines vbp and
-vbpc at 0 V every PMOS source is fully on, and Newton's first steps go to NaN. Start it on the bias
-lines, the lines between the blocks and two inner nets of the core, with X your instance of
-ilotra_lpf and VDD your supply in volts:
+From an all-zero start, ngspice often finds no operating point for the filter: with the gate lines
+vbp and vbpc at 0 V every PMOS source is fully on, and Newton's first steps go to NaN. Start the
+operating point from a supply ramp, as the project's benches do. Run your deck once with the supply
+rising from 0 V in 10 us, without other `.nodeset` lines and with this control block in place of
+your analyses, which writes the state near the end of a 60 us transient:
+
+```
+Vdd vdd 0 dc {VDD} pwl(0 0 10u {VDD})
+.control
+stop when time > 59u
+tran 50n 60u uic
+wrnodev ramp_end.ic
+.endc
+```
+
+wrnodev writes every node as an `.ic` line. Turn them into start values with
+`sed 's/^\.ic /.nodeset /' ramp_end.ic > ramp_end.nodeset`, and `.include ramp_end.nodeset` in the
+deck of your real runs. This start names no net by hand, so it holds when the blocks change inside.
+Write it again for each corner, supply and trim code that you simulate.
+
+A shorter start names fifteen nets, the lines between the blocks and two inner nets of the core,
+with X your instance of ilotra_lpf and VDD your supply in volts:
 
 ```
 .nodeset v(X.vbp)={VDD-1.06} v(X.xlpf.vbpc)={VDD-1.43} v(X.xlpf.vbn)=0.74
@@ -179,12 +197,37 @@ ilotra_lpf and VDD your supply in volts:
 .nodeset v(X.xlpf.ccol)=1.43 v(X.xlpf.vcas)=2.08 v(X.xlpf.xcore.c4)=0.85 v(X.xlpf.xcore.m9)=0.85
 ```
 
-These levels are within 0.13 V of the live ones at tt, slow_cold and fast_hot. benches/client.sp is
-such a deck, with nothing else added, and the own row client_fo holds its fo at every corner. Note
-that ngspice still reaches the operating point through gmin stepping from this start, and that the
-first three lines alone were not enough at tt (design notes, "Client deck start"). If your deck
-fails to converge, ramp the supply from zero in a transient first and give its end state as
-`.nodeset`, which is what the project's benches do.
+These levels are within 0.13 V of the live ones at every corner, but they are not enough in every
+deck. `make robustness` places the top netlist alone in sixteen variants of a plain deck
+(benches/client_variants.sp): the supply straight or through 10 ohm, the inputs from two
+independent sources or from one differential source through two controlled sources, each pin
+through 1 kohm, and the trim pins tied to vssa or through 1 kohm, each with and without the fifteen
+lines. It runs them at tt, slow_cold and fast_hot on the extracted core and the schematics of the
+other blocks, and every run that converges reaches the same live operating point.
+
+| Start | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| None | 4 of 8 | 4 of 8 | 6 of 8 |
+| Fifteen lines | 8 of 8 | 5 of 8 | 8 of 8 |
+| Supply ramp | 8 of 8, Newton's iteration alone | 8 of 8, Newton's iteration alone | 7 of 8, through gmin stepping |
+| Live point: Io, fo, Q | 1.0018 uA, 58.88 kHz, 2.036 | 0.8273 uA, 48.71 kHz, 2.013 | 1.3344 uA, 72.35 kHz, 2.051 |
+
+The first two rows come from `make robustness` (signoff sim of robustness/client.toml). The ramp
+row comes from ngspice run by hand on the eight decks without lines of the same run at each corner,
+each ramped once and then started from its ramp's end. From none and from the fifteen lines,
+ngspice reaches the operating point only through gmin stepping, whose outcome turns on details that
+leave the circuit alone. At slow_cold the fifteen lines fail in three of the four variants with
+independent sources, and with a 10 ohm supply the trim pins' 1 kohm alone turns failure into
+success. No single line is at fault, since leaving out any one of five lines tried left as many
+failures or more. From the ramp's end Newton's iteration converges at tt and slow_cold without gmin
+stepping. At fast_hot it never does, from any start, because of the npn13G2 card's own convergence
+test at that corner (*Ilotra design review*, section "Review of the operating-point work", finding
+31). There gmin stepping from the ramp's end failed in the variant with independent sources, a
+10 ohm supply and tied trim pins, where the fifteen lines succeeded, so try the lines at fast_hot if
+the ramp's start fails.
+
+benches/client.sp is a deck with the fifteen lines and nothing else added, and the own row
+client_fo holds its fo at every corner (design notes, "Client deck start").
 
 ## Blocks
 
@@ -263,7 +306,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make picture` | redraws doc/lpf_core.png |
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
-| `make robustness` | runs the ac bench over 16 seeds and the loops bench at tt, slow_cold and fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows; use `make -j2 robustness` |
+| `make robustness` | runs the ac bench over 16 seeds, the loops bench and the 16 client deck variants at tt, slow_cold and fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows and whether each client variant reached the live operating point; use `make -j2 robustness` |
 | `make test` | the tests that CI runs |
 | `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
@@ -361,7 +404,9 @@ for seed 4 of the 16 mismatch seeds, so the four mismatch rows at the extremes s
 figures of the other runs, and the trim bench finds none at code 111, so the trim stretch row has no
 fast_hot figure. doc/design_notes.rst records the attempts. THD at full scale (a stretch row)
 misses -40 dB at slow_cold and tt. `make robustness` and `make crossings` reach an operating point
-in every other run (doc/crossings.rst).
+in every other run of the benches (doc/crossings.rst). The client deck variants of `make robustness`
+reach it in 35 of 48 runs, 21 of the 24 with the fifteen start lines, so that summary fails until a
+start holds in every variant (see Using the filter in a deck).
 
 doc/design_review.rst holds the review of the plan, of the first cut and of the drawn core, with the test that
 covers each finding and the mismatch budget; doc/design_notes.rst holds the failures met while the
