@@ -98,7 +98,7 @@ crossings: all
 	status=$$?; cat build/crossings.log; exit $$status
 
 # Check that every operating point converges, outside CI
-# The ac bench over 16 seeds, the loops bench and the 16 client deck variants at each corner, then
+# The ac bench over 16 seeds, the loops bench and the 24 client deck variants at each corner, then
 # the crossings. Each signoff sim runs one simulation at a time, so make -j2 runs two. The summary
 # fails on a run without an operating point, on a client variant that is not at the live one, and
 # on an fo or Q outside its row.
@@ -109,7 +109,7 @@ ROBUSTNESS_CORNERS := tt slow_cold fast_hot
 ROBUSTNESS_RUNS := $(ROBUSTNESS_CORNERS:%=build/robustness/ac_%.log) $(ROBUSTNESS_CORNERS:%=build/robustness/loops_%.log) \
 	$(ROBUSTNESS_CORNERS:%=build/robustness/client_%.log)
 ROBUSTNESS_STEP := build/robustness/step_fast_hot.log build/robustness/step_fast_hot_code_111.log
-CLIENT_VARIANTS := --at supply_ohm=0,10 --at controlled_inputs=0,1 --at trim_ohm=0,1000 --at start_lines=0,1
+CLIENT_VARIANTS := --at supply_ohm=0,10 --at controlled_inputs=0,1 --at trim_ohm=0,1000 --at start_lines=0,1,2
 
 robustness: all
 	@rm -rf build/robustness
@@ -142,7 +142,7 @@ build/robustness/step_fast_hot_code_111.log:
 build/robustness/client_%.log:
 	@mkdir -p build/robustness
 	@echo "client deck variants at $*"
-	-@signoff sim robustness/client.toml client_variants --corner $* --samples 0 -j 1 $(CLIENT_VARIANTS) --out build/robustness/client_$* > $@ 2>&1
+	-@signoff sim robustness/client.toml client_variants --corner $* --samples 0 -j 2 $(CLIENT_VARIANTS) --out build/robustness/client_$* > $@ 2>&1
 
 # Write the bench fixture's start-up ramp with the inner nets of the leaves
 build/start_nodes.spice: $(NETLISTS) build/lpf_core.extracted.spice benches/start_nodes.py

@@ -4,14 +4,17 @@ Ilotra client deck variants
 
 * Variant from signoff's at settings
 * A supply_ohm or trim_ohm of 0 ties the supply or the trim pins straight. A controlled_inputs of 1
-* drives both input pins from one differential source, and a start_lines of 1 adds the README's start
-* lines.
+* drives both input pins from one differential source. A start_lines of 1 adds the README's fifteen
+* start lines, and 2 starts from the end of a supply ramp as the README describes: the deck ramps the
+* supply, writes every node with wrnodev, and runs a copy of itself with those values as .nodeset
+* lines and start_lines at 3.
 
 * Supply
+* The ramp start's transient uses the pwl ramp from 0 V; every operating point takes the dc value.
 .if (supply_ohm == 0)
-Vdd vdda 0 {vdd}
+Vdd vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 .else
-Vdd vdd_source 0 {vdd}
+Vdd vdd_source 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply vdd_source vdda {supply_ohm}
 .endif
 
@@ -56,10 +59,23 @@ Vreference reference 0 1.0
 
 .save i(vsense) v(xfilter.vlift) @n.xfilter.xlpf.xptat.xmb.nsg13_hv_pmos[ids]
 
+.csparam start_mode={start_lines}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Ramp start
+* signoff names every deck run.sp, so the copy is made from that file.
+if start_mode = 2
+  stop when time > 59u
+  tran 50n 60u uic
+  wrnodev ramp_end.ic
+  shell python3 $ROOT/benches/ramp_start.py
+  shell ngspice -b ramp_started.sp
+  quit
+end
 
 * Operating point
 * Io is the drain current of MB in the PTAT cell, which every core source copies.

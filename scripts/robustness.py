@@ -25,7 +25,7 @@ VARIANT_WORDS = {
     "supply_ohm": lambda value: "straight" if value == 0 else f"{value:g} ohm",
     "controlled_inputs": lambda value: "controlled" if value else "independent",
     "trim_ohm": lambda value: "tied" if value == 0 else f"{value / 1e3:g} kohm",
-    "start_lines": lambda value: "lines" if value else "none",
+    "start_lines": lambda value: {0: "none", 1: "lines", 2: "ramp"}.get(value, f"start {value:g}"),
 }
 
 

@@ -235,6 +235,13 @@ def test_a_live_variant_passes(tmp_path):
     assert lines[-1] == "client variants: 1 of 1 runs live, with fo and Q inside"
 
 
+def test_a_ramp_start_is_named(tmp_path):
+    write_variant(tmp_path, variant_name(start=2))
+    lines, problems = robustness.client_variants([tmp_path], BOUNDS)
+    assert problems == []
+    assert lines[1].split()[6] == "ramp"
+
+
 def test_newton_alone_is_named(tmp_path):
     write_variant(tmp_path, variant_name(), run_log=LIVE_TT + RAMP_NOTES)
     lines, _ = robustness.client_variants([tmp_path], BOUNDS)
