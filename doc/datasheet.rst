@@ -20,7 +20,8 @@ Block diagram
 -------------
 
 The input stage and the bias both feed the core, and the bias also sets the output mirror's
-cascodes. The trim pins act on the PTAT cell alone.
+cascodes. The trim pins switch the PTAT resistor, and two strings in bias_sources that follow it,
+so that vcas and vlift hold at every code.
 
 ::
 
@@ -41,7 +42,7 @@ cascodes. The trim pins act on the PTAT cell alone.
    * - ptat_bias
      - npn13G2 delta-VBE cell of 16 and 128 instances, trimmed rppd string, start-up kick
    * - bias_sources
-     - cascoded PMOS sources into the core, 2 Io sink at x2, collector cascodes, vlift regulator near 0.3 V
+     - cascoded PMOS sources into the core, 2 Io sink at x2, collector cascodes, vlift regulator at 0.29 V from a trimmed vref string
    * - lpf_core
      - Q1 to Q10 as 432 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift, 36 pF from vlift to vssa
    * - out_mirror
@@ -131,6 +132,11 @@ The code is two's complement: 000 is nominal, 011 raises Io most and 100 lowers 
 that are low, or a vdig that is absent or late, give the nominal code, so the bias never waits for
 the logic. The trim register on the 1.2 V logic supply holds the code, resets to 000 and drives the
 pins. You choose the code once, for example from a test-time measurement of fo.
+
+vref, which sets vlift, and the vcas stack come from rppd strings that the same bits switch, so
+Io times each string holds at every code (vlift 0.2904, 0.2909 and 0.2904 V at 000, 011 and 100,
+tt). Every MOS source, sink and cascode then keeps at least 62.6 mV over Vdsat at the two extreme
+codes at every corner (rows sat_margin_trim_011 and sat_margin_trim_100, idle bench).
 
 The figures below come from the trim bench (``signoff sim signoff/ilotra.toml trim``) at each
 corner. It runs the whole filter's ac at every code, with the pins driven from vdig-level sources
