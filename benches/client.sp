@@ -3,7 +3,8 @@ Ilotra in a client deck
 .include $ROOT/spice/ilotra_lpf.spice
 
 * Supply and input common mode
-Vdd vdd 0 {vdd}
+* The supply ramps from 0 V for the start; the operating point takes the dc value.
+Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vcm cm 0 0.75
 
 * Differential input through 1 kohm per pin
@@ -22,18 +23,28 @@ Vreference reference 0 1.0
 * Filter with its trim pins low
 xfilter vdd 0 inp inn iout 0 0 0 ilotra_lpf
 
-* Start the operating point on the three bias lines
-.nodeset v(xfilter.vbp)={vdd-1.06} v(xfilter.xlpf.vbpc)={vdd-1.43} v(xfilter.xlpf.vbn)=0.74
-.nodeset v(xfilter.vlift)=0.3 v(xfilter.xlpf.x2)=0.3 v(xfilter.a)=0.86 v(xfilter.xlpf.x1)=0.86
-.nodeset v(xfilter.xlpf.b5)=0.9 v(xfilter.xlpf.c6)=1.13 v(xfilter.xlpf.h)=1.38 v(xfilter.xlpf.b)=1.41
-.nodeset v(xfilter.xlpf.ccol)=1.43 v(xfilter.xlpf.vcas)=2.08 v(xfilter.xlpf.xcore.c4)=0.85 v(xfilter.xlpf.xcore.m9)=0.85
-
 .save i(vsense)
+
+* Start from the supply ramp as the README gives it
+* start_lines 2 ramps, writes every node with wrnodev and runs a copy of this deck with those values
+* as .nodeset lines and start_lines at 3. signoff names every deck run.sp, so the copy is made from
+* that file.
+.param start_lines=2
+.csparam start_mode={start_lines}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+if start_mode = 2
+  stop when time > 59u
+  tran 50n 60u uic
+  wrnodev ramp_end.ic
+  shell python3 $ROOT/benches/ramp_start.py
+  shell ngspice -b ramp_started.sp
+  quit
+end
 
 op
 ac dec 100 1k 100Meg

@@ -16,14 +16,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the 10 kHz tone: 150 us of settling and five periods
-tran 100n 650u 0 100n
+tran 100n 650u 0 250n
 let iload = i(vsense)
 wrdata ripple_10k_pct.txt iload
 
 * Run the 1 MHz tone: 30 us of settling and five periods
 alterparam ripple_frequency = 1Meg
 reset
-tran 1n 35u 0 2n
+tran 1n 35u 0 5n
 let iload = i(vsense)
 wrdata ripple_1m_pct.txt iload
 .endc

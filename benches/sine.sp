@@ -40,7 +40,7 @@ echo "tone" > sine_tone.txt
 echo "$&tone" >> sine_tone.txt
 
 * Run 150 us of settling and five periods, then probe every npn13G2
-tran 100n 650u 0 100n
+tran 100n 650u 0 250n
 let iload = i(vsense)
 .include $ROOT/benches/npn_probes.spice
 let lift = v(xdut.vlift)
