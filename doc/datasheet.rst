@@ -207,9 +207,10 @@ One step moves fo by 5.7% to 8.8%, so a part whose untrimmed fo lets 61 kHz fall
 range can be trimmed to within about half a step.
 
 The table above comes from the run before Q1 to Q6 were enlarged and vbpc was lowered. In the
-latest whole signoff run the best code gives 0.91% at slow_cold (011, 61.56 kHz) and 3.51% at tt
-(000, 58.86 kHz). At fast_hot the trim bench found no operating point at code 111, so that corner
-has no figure in that run, and signoff/pending lists it.
+latest whole signoff run, with the trimmed vref string and the present out_mirror, the best code
+gives 3.36% at tt (000, 58.95 kHz), 1.08% at slow_cold (011, 61.66 kHz) and 2.01% at fast_hot
+(101, 59.78 kHz), and every code at every corner has an operating point (67.30 kHz at code 111,
+fast_hot).
 
 .. figure:: trim.png
 

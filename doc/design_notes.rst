@@ -637,124 +637,114 @@ Each step run takes about a minute on one thread, against about 30 s for the ac 
 Client deck start
 -----------------
 The fifteen start lines of the README had been run in one plain deck only. benches/client_variants.sp
-places the top netlist alone in sixteen variants: the supply straight or through 10 ohm, the inputs
-from two independent sources or from one differential source through two controlled sources, each
-pin through 1 kohm, and the trim pins tied to vssa or through 1 kohm, each with and without the
-fifteen lines. `make robustness` runs them through `signoff sim robustness/client.toml` at tt,
-slow_cold and fast_hot, on the extracted core and the schematics of the other blocks (commit
-19b0375, 8 min 12 s with make -j2). scripts/robustness.py calls a run live when Io lies within 20% of
+places the top netlist alone in the variants that an integrator may write: the supply straight or
+through 10 ohm, the inputs from two independent sources or from one differential source through two
+controlled sources, each pin through 1 kohm, and the trim pins tied to vssa or through 1 kohm. Each
+of these eight decks runs with no start, with the fifteen lines, and from the end of a supply ramp
+(start_lines 0, 1 and 2). For the ramp start the deck ramps its supply from 0 V in 10 us, stops a
+60 us transient at 59 us, writes every node with ngspice's wrnodev, and runs a copy of itself with
+those values as .nodeset lines (benches/ramp_start.py writes the copy). That is the start that the
+README gives.
+
+`make robustness` runs the 24 decks through `signoff sim robustness/client.toml` at tt, slow_cold
+and fast_hot (extracted core, other blocks schematic, with the trimmed vref string and the out_mirror
+of "Headroom at every trim code"). scripts/robustness.py calls a run live when Io lies within 20% of
 its corner's value (1.0, 0.83 and 1.33 uA), iout within 10% of Io, and vlift between 0.15 and 0.5 V.
-Every run that converged is live, and each corner's live runs agree to the digits shown.
+Every run that converged is live and sits on the same point at its corner: Io 1.0018, 0.8273 and
+1.3344 uA, fo 58.98, 48.78 and 72.50 kHz, Q 2.034, 2.012 and 2.049 at tt, slow_cold and fast_hot.
+The table gives how each run reached it.
 
-============================================  =========  ==================  ======  =======  =====
-Variant                                       Corner     Operating point     Io, uA  fo, kHz  Q
-============================================  =========  ==================  ======  =======  =====
-straight, independent, trim tied, no lines    tt         no
-straight, independent, trim tied, lines       tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, independent, trim 1 kohm, no lines  tt         no
-straight, independent, trim 1 kohm, lines     tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, controlled, trim tied, no lines     tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, controlled, trim tied, lines        tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, controlled, trim 1 kohm, no lines   tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, controlled, trim 1 kohm, lines      tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, independent, trim tied, no lines      tt         no
-10 ohm, independent, trim tied, lines         tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, independent, trim 1 kohm, no lines    tt         no
-10 ohm, independent, trim 1 kohm, lines       tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, controlled, trim tied, no lines       tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, controlled, trim tied, lines          tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, controlled, trim 1 kohm, no lines     tt         yes, gmin stepping  1.0018  58.88    2.036
-10 ohm, controlled, trim 1 kohm, lines        tt         yes, gmin stepping  1.0018  58.88    2.036
-straight, independent, trim tied, no lines    slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-straight, independent, trim tied, lines       slow_cold  no
-straight, independent, trim 1 kohm, no lines  slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-straight, independent, trim 1 kohm, lines     slow_cold  no
-straight, controlled, trim tied, no lines     slow_cold  no
-straight, controlled, trim tied, lines        slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-straight, controlled, trim 1 kohm, no lines   slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-straight, controlled, trim 1 kohm, lines      slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-10 ohm, independent, trim tied, no lines      slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-10 ohm, independent, trim tied, lines         slow_cold  no
-10 ohm, independent, trim 1 kohm, no lines    slow_cold  no
-10 ohm, independent, trim 1 kohm, lines       slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-10 ohm, controlled, trim tied, no lines       slow_cold  no
-10 ohm, controlled, trim tied, lines          slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-10 ohm, controlled, trim 1 kohm, no lines     slow_cold  no
-10 ohm, controlled, trim 1 kohm, lines        slow_cold  yes, gmin stepping  0.8273  48.71    2.013
-straight, independent, trim tied, no lines    fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, independent, trim tied, lines       fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, independent, trim 1 kohm, no lines  fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, independent, trim 1 kohm, lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, controlled, trim tied, no lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, controlled, trim tied, lines        fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, controlled, trim 1 kohm, no lines   fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-straight, controlled, trim 1 kohm, lines      fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, independent, trim tied, no lines      fast_hot   no
-10 ohm, independent, trim tied, lines         fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, independent, trim 1 kohm, no lines    fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, independent, trim 1 kohm, lines       fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, controlled, trim tied, no lines       fast_hot   no
-10 ohm, controlled, trim tied, lines          fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, controlled, trim 1 kohm, no lines     fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-10 ohm, controlled, trim 1 kohm, lines        fast_hot   yes, gmin stepping  1.3344  72.35    2.051
-============================================  =========  ==================  ======  =======  =====
+====================================  ==============  ==============  ==============
+Supply, inputs, trim pins, start      tt              slow_cold       fast_hot
+====================================  ==============  ==============  ==============
+straight, independent, tied, none     none            gmin stepping   gmin stepping
+straight, independent, tied, lines    gmin stepping   gmin stepping   gmin stepping
+straight, independent, tied, ramp     Newton          Newton          gmin stepping
+straight, independent, 1 kohm, none   none            gmin stepping   gmin stepping
+straight, independent, 1 kohm, lines  gmin stepping   gmin stepping   gmin stepping
+straight, independent, 1 kohm, ramp   Newton          Newton          gmin stepping
+straight, controlled, tied, none      gmin stepping   gmin stepping   gmin stepping
+straight, controlled, tied, lines     none            gmin stepping   gmin stepping
+straight, controlled, tied, ramp      Newton          Newton          gmin stepping
+straight, controlled, 1 kohm, none    gmin stepping   gmin stepping   gmin stepping
+straight, controlled, 1 kohm, lines   none            gmin stepping   gmin stepping
+straight, controlled, 1 kohm, ramp    Newton          Newton          gmin stepping
+10 ohm, independent, tied, none       gmin stepping   gmin stepping   gmin stepping
+10 ohm, independent, tied, lines      gmin stepping   gmin stepping   gmin stepping
+10 ohm, independent, tied, ramp       Newton          Newton          gmin stepping
+10 ohm, independent, 1 kohm, none     gmin stepping   gmin stepping   gmin stepping
+10 ohm, independent, 1 kohm, lines    gmin stepping   gmin stepping   gmin stepping
+10 ohm, independent, 1 kohm, ramp     Newton          Newton          gmin stepping
+10 ohm, controlled, tied, none        gmin stepping   gmin stepping   gmin stepping
+10 ohm, controlled, tied, lines       gmin stepping   gmin stepping   gmin stepping
+10 ohm, controlled, tied, ramp        Newton          Newton          gmin stepping
+10 ohm, controlled, 1 kohm, none      gmin stepping   gmin stepping   none
+10 ohm, controlled, 1 kohm, lines     gmin stepping   gmin stepping   gmin stepping
+10 ohm, controlled, 1 kohm, ramp      Newton          Newton          gmin stepping
+====================================  ==============  ==============  ==============
 
-With the lines 21 of 24 runs reached the operating point, without them 14 of 24, and every one of
-them through dynamic gmin stepping. The failures follow details that leave the circuit alone. At
-slow_cold the lines fail in three of the four variants with independent sources, and with a 10 ohm
-supply and independent sources the trim pins' 1 kohm alone turns failure into success.
-benches/client.sp, which differs from the variant with a straight supply, independent sources, tied
-trim pins and the lines only in node names, saved vectors and the order of its lines, reaches the operating point at all three
-corners (signoff sim client, fo 58.88, 48.71 and 72.35 kHz), where that variant fails at slow_cold.
+From the ramp's end all 24 runs reach the live point, by Newton's iteration alone at tt and
+slow_cold. At fast_hot Newton's iteration does not end from any start, because of the npn13G2 card
+at that corner (see "Operating point from a dead start"), and gmin stepping from the ramp's end
+reached the point in all eight decks. With no start 21 of 24 runs converge, and with the fifteen
+lines 22 of 24. The runs without an operating point, each after dynamic and true gmin stepping and
+source stepping failed, are:
 
-No single line leads Newton's iteration astray. Op-only reruns of the eight slow_cold decks of a
-run identical to the one above (ngspice by hand on the decks that signoff wrote, with the start block
-swapped) gave 3 failures with all fifteen lines,
-and 3, 6, 3, 5 and 4 failures with the line of a, b, b5, c4 or c6 left out. The fourteen lines
-without a also failed in two tt variants in a signoff run of all sixteen, so the line stays. Starting the fifteen nets
-at their exact slow_cold levels still needed gmin stepping in the variant with independent sources,
-a straight supply and tied trim pins. Newton's iteration converged there without gmin stepping only
-when the inner nets of ptat_bias, bias_sources, vi_input and out_mirror were started as well (the
-fixture's 92 start nets at their live levels), and leaving any one of those four blocks out brought
-gmin stepping back. No short list of lines can hold in every deck, because each depends on where
-gmin stepping lands.
+- no start, tt: straight supply, independent inputs, trim pins tied or through 1 kohm;
+- no start, fast_hot: 10 ohm supply, controlled inputs, trim pins through 1 kohm;
+- fifteen lines, tt: straight supply, controlled inputs, trim pins tied or through 1 kohm.
 
-A start from a supply ramp needs no list of nets. Each of the eight decks without lines at each
-corner ran once by hand with its supply given pwl(0 0 10u VDD), a 60 us transient with uic at a 50 ns
-step stopped at 59 us, and ngspice's wrnodev, which wrote every node as an .ic line. The same deck
-then started its operating point from those lines turned into .nodeset. Newton's iteration
-converged without gmin stepping in all eight variants at tt and at slow_cold, on the live points
-of the table. At fast_hot Newton's iteration does not end from any start (*Ilotra design review*,
-section "Review of the operating-point work", finding 31), and gmin stepping reached the live point
-in seven variants and failed in the one with independent sources, a 10 ohm supply and tied trim
-pins, which the fifteen lines start. Two other ways to a start failed by hand at tt: ngspice's
-transient operating point with its own supply ramp (optran with a 10 us ramp) stopped with a
-timestep too small, and the same without a ramp, over a pwl supply, ended on a dead state with
-Io below 1 fA. `.option nodedamping` with the fifteen lines left two of eight slow_cold variants
-without an operating point. The README therefore gives the ramp's start first and the fifteen lines
-as the fallback, with these counts.
+Every converged run without the ramp went through gmin stepping, whose outcome turns on details that
+leave the circuit alone. On the circuit before the headroom change, the same sixteen decks without
+the ramp (commit 19b0375) failed in other places: with the lines 21 of 24 converged, three of them
+failing at slow_cold, and without them 14 of 24.
+
+No single line leads Newton's iteration astray. Op-only reruns of the eight slow_cold decks of that
+earlier run (ngspice by hand on the decks that signoff wrote, with the start block swapped) gave
+3 failures with all fifteen lines, and 3, 6, 3, 5 and 4 failures with the line of a, b, b5, c4 or
+c6 left out. Starting the fifteen nets at their exact slow_cold levels still needed gmin stepping.
+Newton's iteration converged without gmin stepping only when the inner nets of ptat_bias,
+bias_sources, vi_input and out_mirror were started as well, which no short list can give an
+integrator. Two other starts failed by hand at tt: ngspice's transient operating point with its own
+supply ramp (optran with a 10 us ramp) stopped with a timestep too small, and the same over a pwl
+supply ended on a dead state with Io below 1 fA. `.option nodedamping` with the fifteen lines left
+two of eight slow_cold decks without an operating point. The README therefore gives the ramp start,
+and keeps the fifteen lines only as a fallback with these counts.
+
+benches/client.sp, with the fifteen lines, had no operating point at tt in the first whole run
+after the headroom change (dynamic and true gmin stepping and source stepping failed). It now starts
+from the ramp as the README gives it, and gives fo 58.98, 48.78 and 72.50 kHz at tt, slow_cold and
+fast_hot, by Newton's iteration alone at tt and slow_cold (signoff sim of the client bench).
 
 Robustness runs
 ---------------
-`make robustness` ran on the merged design (extracted core, other blocks as schematics, 60 us ramp
-at a 50 ns step, make -j4, 17 min 7 s). No stored guesses remain, so it has no perturbed reruns.
+`make robustness` ran on the design with the trimmed vref string and the present out_mirror
+(extracted core, other blocks as schematics, make -j3). Its ac, loops and client runs ran in one
+go; the step runs were run again through their own make targets after an interrupted first start,
+followed by `make crossings` and the summary.
 
 =========================  ================  =================  ===============  ==============
 Runs                       With an op point  fo, kHz            Q                Loops, deg
 =========================  ================  =================  ===============  ==============
-ac, tt, 16 seeds           17 of 17          55.87 to 60.78     1.920 to 2.150
-ac, slow_cold              17 of 17          46.21 to 50.30     1.891 to 2.135
-ac, fast_hot               16 of 17          68.66 to 74.64     1.948 to 2.146
+ac, tt, 16 seeds           17 of 17          57.38 to 61.05     1.962 to 2.169
+ac, slow_cold              17 of 17          47.47 to 50.51     1.935 to 2.158
+ac, fast_hot               17 of 17          70.48 to 74.99     1.986 to 2.165
 loops, three corners       3 of 3                                                74.57 to 77.94
-crossings, four benches    30 of 30          47.60 to 73.23     1.985 to 2.056   69.55 to 78.04
+step, fast_hot, 16 seeds   16 of 16          70.56 to 75.08     1.985 to 2.165
+step, fast_hot, code 111   1 of 1            67.40              2.046
+client decks, ramp start   24 of 24          48.78 to 72.50     2.012 to 2.049
+client decks, no start     21 of 24
+client decks, 15 lines     22 of 24
+crossings, ac              6 of 6            47.66 to 73.36     1.984 to 2.055
+crossings, loops           6 of 6                                                69.54 to 78.04
+crossings, idle            18 of 18
+crossings, startup         12 of 12
 =========================  ================  =================  ===============  ==============
 
-Seed 4 at fast_hot has no operating point: dynamic and true gmin stepping and source stepping fail
-from the ramp's end, as in the whole signoff run. Every fast_hot run goes through gmin stepping
-(17 of 17 ac runs in the whole run), while none at tt or slow_cold does, so the fast_hot mismatch
-rows stay pending with their figures. Every figure that was measured lies inside its row. The cause
-is the npn13G2 card at hbt_bcs and 85 C (see "Operating point from a dead start"), and
-`make robustness` now also runs the step bench at fast_hot and prints its figures beside those rows.
+Every ac seed at fast_hot now has an operating point, by gmin stepping. The summary fails on the
+five client decks without the ramp start that have none (section "Client deck start"). It checks
+convergence and fo and Q, so the crossings' saturation and stopband figures of "Crossings at the trim
+extremes" come from the crossings' own row report.
 
 Headroom at every trim code
 ---------------------------
@@ -838,3 +828,64 @@ At fast_hot and code 000 the off trim switches XSBIT1 and XSBIT0 of ptat_bias le
 (0.92 and 0.56 nA at tt). The idle bench at fast_hot gives Io = 1.3344 uA with them and 1.3271 uA
 with both removed from a copy of the netlist, so their leakage raises Io by 0.55%, well inside the
 fo rows.
+
+Stopband after the mirror change
+--------------------------------
+The out_mirror of "Headroom at every trim code" has less capacitance at d, and the stopband at
+fast_hot came up from -56.99 to -55.47 dB at the nominal run and to -54.66 dB in the worst of the
+16 mismatch seeds (ac bench in `make robustness`; the stopband row is judged at the nominal run).
+A MOS capacitor from d to vdda lowers the mirror's pole and recovers it: 10u/7u (about 0.3 pF)
+gave -61.06 dB and fo 71.83 kHz at fast_hot, and 6u/6u (0.15 pF, 0.146 to 0.159 pF over 0.9 to
+1.5 V of VSG at tt) gave -58.46 dB and fo 72.13 kHz (signoff sim of the ac bench, one run each).
+With either, other benches at fast_hot lost their operating point through the npn13G2 card's
+convergence test: the noise bench with 10u/7u, and the loops bench and the idle bench at code 100
+with 6u/6u, which all converge without the capacitor. The capacitor was therefore left out, and
+the stopband row keeps 0.47 dB at fast_hot. A change to out_mirror or to the fast_hot start must
+recheck it, with the mismatch seeds.
+
+Operating point at fast_hot after the headroom change
+-----------------------------------------------------
+With the trimmed vref string and the new out_mirror, every one of the 16 fast_hot seeds of the ac
+bench and trim code 111 at fast_hot reach an operating point in the whole run and in `make
+robustness`, although Newton's iteration still never converges there and gmin stepping decides each
+of them. The four mismatch rows at fast_hot and fo_trimmed are therefore met and no longer pending:
+fo 70.48 to 74.99 kHz and Q 1.986 to 2.165 over the 16 seeds, mean and 3 sigma 68.50 to 77.23 kHz
+and 1.910 to 2.230, and 2.01% of fo error at the best code at fast_hot. ngspice is deterministic,
+so the same netlist gives the same outcome in every run, but any change to the circuit or its start
+can lose a run again. The step bench keeps checking those runs without an operating point: in
+`make robustness` it reads fo 0.10 to 0.14% above the ac bench and Q within 0.09% on all 16 seeds,
+and 67.40 kHz and Q 2.046 at code 111. The offset against the ac bench is smaller than the 0.30 to
+0.38% of the runs in "Step response in place of the operating point", because the mirror change
+moved the poles above the pair.
+
+Run time of the whole sign-off
+------------------------------
+The first clean-clone CI run after the headroom change took 43 min, against 19 min before. The
+ripple bench at fast_hot with the input common mode at 0.6 and 0.85 V took 749 and 1496 s, against
+219 s at the nominal common mode, and the sign-off runs those common-mode runs after every nominal
+one, so they set the end of the run. The 0.85 V run spent at least 9 min of its 1496 s in the
+1 MHz transient, after its two operating points (gmin stepping) and the 10 kHz transient, so
+ngspice spends the time on rejected steps in that transient at fast_hot. The largest steps of the ripple bench (2 to 5 ns at 1 MHz, 100 to 250 ns at
+10 kHz) and of the sine bench (100 to 250 ns) were relaxed, which gives the same figures at tt
+(ripple 0.39914 and 0.399147% at 1 MHz, 0.019872 and 0.019878% at 10 kHz, THD -58.84 and
+-58.80 dB at m = 0.44, -38.70 and -38.74 dB at m = 1, signoff sim, one run each) and at fast_hot
+(ripple at 1 MHz 0.311879 and 0.311883%).
+
+Crossings at the trim extremes
+------------------------------
+`make crossings` now also runs the two trim-code saturation rows at its six crossings (extracted
+core, other blocks schematic). Code 100 keeps at least 69.9 mV everywhere, but code 011 does not at
+a low supply and high temperature: at ss, 2.25 V and 85 C the input stage's cascodes M3 and M4 of
+vi_input run at -31.9 mV against Vdsat, with out_mirror's M1 at 36.8 mV and the smallest npn13G2
+VCE at rest 0.294 V, and at ff, 2.25 V and 85 C M3 and M4 keep 30.9 mV. At code 011 vbpc falls
+with the raised Io through RC and MC of ptat_bias and takes the cascode gates of vi_input with it,
+while the pair's sources sit at the input common mode plus VSG. A vbpc that tracks the code, from
+an RC string that the trim bits switch, would give M3 and M4 back about 80 mV at code 011, but it
+takes about 26 mV from the main sources at code 100, which keep 68.3 mV at slow_cold, so it needs a
+partial string and its own round of runs. The specification's three corners hold the rows; these
+two crossings stay open.
+
+The same crossings give a stopband of -54.15 dB at slow devices with fast passives, 0.85 dB past
+the -55 dB of the stopband row, and -55.20 dB at ff, 2.25 V and 85 C. The stopband row is judged
+at the three corners, where it holds (-55.47 dB at fast_hot), and the note "Stopband after the
+mirror change" gives the capacitor at d that recovers it and why it was left out.

@@ -399,6 +399,78 @@ core, the other four blocks as schematics); the others name their run.
        model's block noise densities are the tt fit at every corner. XMSU is left as it is.
      - core_q; model
 
+Findings on the operating-point work
+------------------------------------
+
+The review of the operating-point work (*Ilotra design review*, section "Review of the
+operating-point work", findings 30 to 33) reran the filter outside CI at the trim extremes, from
+supply ramps, with the fast_hot decks' libraries swapped, and in decks that include the top netlist
+as an integrator would. Each row below is one of those findings, numbered on from the rows above,
+with its figure after the fix. Figures marked *whole run* come from one `signoff run
+signoff/ilotra.toml` of the merged design (extracted core, the other four blocks as schematics);
+the others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and figure after it
+     - Covered by
+   * - 39
+     - (30) At trim code 011 the b cascode MCB kept 26 mV over Vdsat at slow_cold, and at code 100
+       the x2 sink and its reference kept 22 to 33 mV at every corner, because vlift was Io times an
+       untrimmed resistor and moved 69 mV with the code. Every row but fo_trimmed ran at code 000.
+     - serious
+     - vref comes from a string that the trim bits switch as they switch the PTAT string, so vlift
+       holds at every code (0.2904, 0.2909 and 0.2904 V at 000, 011 and 100, tt). The x2 sink and
+       its reference run at 0.07 V of degeneration, and out_mirror was placed anew for its 0.2 V
+       (row 42). The smallest margin is 70.1, 62.6 and 86.5 mV at code 011 and 78.4, 68.3 and
+       99.4 mV at code 100 at tt, slow_cold and fast_hot (whole run); code 011 at slow_cold keeps
+       every other row (design notes, "Headroom at every trim code").
+     - sat_margin_trim_011, sat_margin_trim_100
+   * - 40
+     - (31) The recorded cause of the fast_hot failures, the substrate nodes s1, could not stop
+       Newton's iteration; the failures follow the ff, 85 C models and a device's own test.
+     - serious
+     - Copies of the nominal and seed 4 ac decks with one corner library at a time at typical
+       converge by Newton's iteration only with the HBT library at typical, at 27 C, or with
+       vbic_re = 1.0 alone, which needs typical re on the npn13G2 of ptat_bias and lpf_core
+       together; seed 4 then lands on 74.26 kHz and Q 2.108. The cause is ngspice's VBIC
+       convergence test with the kit's npn13G2 card at hbt_bcs and 85 C, recorded with the runs in
+       the design notes. The step bench, which solves no operating point, stands in for any run
+       without one, and a row left without a value takes a 'tool:' reason. With the headroom
+       change every fast_hot seed and code 111 have an operating point in the whole run, so those
+       rows are met (fo 70.48 to 74.99 kHz, Q 1.986 to 2.165, fo_trimmed 2.01% at fast_hot), and
+       the step bench reads fo 0.10 to 0.14% above the ac bench on all 16 seeds
+       (`make robustness`).
+     - the four mismatch rows at fast_hot, fo_trimmed; `make robustness`
+   * - 41
+     - (32) A plain deck with a 10 ohm supply, controlled inputs through 1 kohm and the trim pins
+       through 1 kohm reached its operating point without start lines, and had none at slow_cold
+       with the README's fifteen start lines.
+     - serious
+     - The README gives the supply-ramp start, written as `make robustness` runs it: eight deck
+       variants (supply straight or through 10 ohm, independent or controlled inputs, trim pins
+       tied or through 1 kohm) at each corner, each with no start, with the fifteen lines and from
+       the ramp. From the ramp 24 of 24 runs reach the live point, by Newton's iteration alone at
+       tt and slow_cold; the fifteen lines give 22 of 24 and no start 21 of 24, each through gmin
+       stepping (design notes, "Client deck start").
+     - client_fo; client variants in `make robustness`
+   * - 42
+     - (33) out_mirror's R1 to R4, labelled 0.2 V of degeneration, dropped 0.101 V; MSU, M1 and M10
+       disagreed with their labels; the off trim switches' leakage was not measured.
+     - minor
+     - R1 to R4 have two unit lengths and drop 0.2 V at Io/2. M2, M3, M6 and M7 are 4u/2u with
+       their wells on their own sources and M1 is 0.5u/5u, so M1 keeps 70 mV at slow_cold and
+       M4 89 mV at fast_hot, both at code 011 (idle bench). The labels give the measured MSU
+       (39 to 120 nA), M10 (4.2 to 9.1 nA) and Q6 VCE (0.40 to 0.57 V). The off switches XSBIT1
+       and XSBIT0 leak 40.0 and 24.6 nA at fast_hot and raise Io by 0.55% (1.3344 against
+       1.3271 uA without them, idle bench on a copy of the netlist).
+     - sat_margin rows; offset_mismatch
+
 Budget of the mismatch
 ----------------------
 

@@ -28,53 +28,54 @@ Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the
 (lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
 other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
-The model, noise budget, logic and flow rows name their own view in the last column, and the four
-open mismatch rows give the seeds of that run that have a value. The run is the one of a clean-clone
-CI run (18 min 59 s in all), which gave the same figures as the run before it and the client row
-as well.
-signoff/pending lists every open row. doc/datasheet.rst holds the same figures in its results
-table (doc/results.rst, written by `make results`).
+The model, noise budget, logic and flow rows name their own view in the last column. The run is
+the sign-off of a clean-clone CI run of the design with the trimmed vref string and the present
+out_mirror, in which every row holds and every run has an operating point. The two stretch rows
+that miss stand in signoff/pending. doc/datasheet.rst holds the same figures in its results table
+(doc/results.rst, written by `make results`).
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
-| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.69 kHz at slow_cold | 48.69 to 72.316 | met, extracted core |
-| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0132 at slow_cold | 2.0132 to 2.0517 | met, extracted core |
-| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 55.872 kHz at tt sample 12 | 55.872 to 60.782 | met, extracted core |
-| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 1.92 at tt sample 1 | 1.92 to 2.1497 | met, extracted core |
-| Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0247 at tt | 1.0247 | met, extracted core |
-| Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0368 at slow_cold | 1.0159 to 1.0368 | met, extracted core |
-| THD at m = 0.44, 10 kHz | at most -40 dB | -56.431 dB at slow_cold | -61.381 to -56.431 | met, extracted core |
-| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2449 V at fast_hot | 1.2449 | met, extracted core |
-| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.4959 nA at fast_hot | 1.0024 to 1.4959 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.022294 % of full scale at slow_cold | 0.016356 to 0.022294 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.50151 % of full scale at slow_cold | 0.31847 to 0.50151 | met, extracted core |
-| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.784 uA at tt | 22.784 | met, extracted core |
-| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8094 us at slow_cold | 8.4801 to 9.8094 | met, extracted core |
-| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.0949 dB at slow_cold | -9.7698 to -9.0949 | met, extracted core |
-| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 74.572 deg at fast_hot | 74.572 to 77.942 | met, extracted core |
-| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.96409 % at slow_cold | 0.83963 to 0.96409 | met, model against the extracted core |
-| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.1516 dB at slow_cold | 0.1362 to 0.1516 | met, budget estimate against the extracted core |
-| Failures of the self-checking trim logic bench and reset test | at most 0 | 0 | 0 | met, RTL and model in Icarus |
-| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | 0.2354 ns (hold, fast) | | met, routed trim register |
-| Routing and antenna violations of the trim logic | at most 0 | 0 | | met, routed trim register |
-| SNR at m = 0.44, noise budget | at least 50 dB | 48.01 dB at tt | | missed, stretch row, budget estimate |
-| fo error from 61 kHz after trim at the best code | at most 10 % | 3.5108 % at tt | 0.91254 to 3.5108 (fast_hot: no operating point at code 111) | open, stretch row, extracted core |
-| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.707 kHz at slow_cold | 48.707 to 72.345 | met, extracted core |
-| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 46.21 kHz at slow_cold | 46.21 to 74.64 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
-| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.891 at slow_cold | 1.891 to 2.146 (fast_hot: 15 of 16 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
-| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 45.58 kHz at slow_cold | 45.58 to 77.27 (fast_hot: 15 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
-| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.832 at slow_cold | 1.832 to 2.233 (fast_hot: 15 seeds) | open: seed 4 at fast_hot has no operating point, extracted core |
-| Largest gain from vid to iout from 3 to 30 MHz, relative to the gain at 1 kHz | at most -55 dB | -56.992 dB at fast_hot | -60.908 to -56.992 | met, extracted core |
-| Output DC error iout - Io, idle, over fixed-seed mismatch at typical, every seed | at least -250, at most 250 nA | 123.74 nA at tt sample 8 | -98.649 to 123.74 | met, extracted core |
-| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.43247 V at fast_hot | 0.43247 to 0.5377 | met, extracted core |
-| THD at m = 1, 10 kHz | at most -40 dB | -34.965 dB at slow_cold modulation=1 | -41.541 to -34.965 | missed, stretch row, extracted core |
-| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point | at least 50 mV | 55.548 mV at slow_cold | 55.548 to 77.969 | met, extracted core |
-| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 41.94 us at slow_cold | 29.99 to 41.94 | met, extracted core |
-| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.426 us at slow_cold temp=85 vdd=2.25 | 31.393 to 42.426 | met, extracted core |
-| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -56.433 dB at slow_cold vcm=0.6 | -61.807 to -56.433 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.022295 % of full scale at slow_cold vcm=0.85 | 0.016357 to 0.022295 | met, extracted core |
-| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.50153 % of full scale at slow_cold vcm=0.85 | 0.31846 to 0.50153 | met, extracted core |
-| SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.16 kHz at slow_cold | 49.16 to 72.923 | met, model |
+| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.752 kHz at slow_cold | 48.752 to 72.451 | met, extracted core, other blocks schematic |
+| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0126 at slow_cold | 2.0126 to 2.0507 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 57.383 kHz at tt sample 15 | 57.383 to 61.045 | met, extracted core, other blocks schematic |
+| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 2.1692 at tt sample 3 | 1.9616 to 2.1692 | met, extracted core, other blocks schematic |
+| Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0248 at tt | 1.0248 | met, extracted core, other blocks schematic |
+| Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0368 at slow_cold | 1.016 to 1.0368 | met, extracted core, other blocks schematic |
+| THD at m = 0.44, 10 kHz | at most -40 dB | -55.953 dB at slow_cold | -60.165 to -55.953 | met, extracted core, other blocks schematic |
+| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2449 V at fast_hot | 1.2449 | met, extracted core, other blocks schematic |
+| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.5031 nA at fast_hot | 1.006 to 1.5031 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.021867 % of full scale at slow_cold | 0.016042 to 0.021867 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.491 % of full scale at slow_cold | 0.31188 to 0.491 | met, extracted core, other blocks schematic |
+| Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.781 uA at tt | 22.781 | met, extracted core, other blocks schematic |
+| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8091 us at slow_cold | 8.4773 to 9.8091 | met, extracted core, other blocks schematic |
+| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.0945 dB at slow_cold | -9.7698 to -9.0945 | met, extracted core, other blocks schematic |
+| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 74.57 deg at fast_hot | 74.57 to 77.942 | met, extracted core, other blocks schematic |
+| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.83639 % at slow_cold | 0.65137 to 0.83639 | met, model, parameters from the extracted core and schematic blocks |
+| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.1477 dB at slow_cold | 0.1316 to 0.1477 | met, noise budget estimate against the extracted core |
+| Failures of the self-checking trim logic bench and reset test | at most 0 | 0 at tt | 0 | met, RTL and model in Icarus |
+| Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | 0.2354 ns at tt | 0.2354 | met, routed trim register |
+| Routing and antenna violations of the trim logic | at most 0 | 0 at tt | 0 | met, routed trim register |
+| SNR at m = 0.44, noise budget | at least 50 dB | 47.97 dB at tt | 47.97 | missed, stretch, noise budget estimate against the extracted core |
+| fo error from 61 kHz after trim at the best code | at most 10 % | 3.363 % at tt | 1.0807 to 3.363 | met, stretch, extracted core, other blocks schematic |
+| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.777 kHz at slow_cold | 48.777 to 72.496 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 47.474 kHz at slow_cold sample 15 | 47.474 to 74.988 | met, extracted core, other blocks schematic |
+| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 2.1651 at fast_hot sample 3 | 1.9353 to 2.1651 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 46.073 kHz at slow_cold, 3sigma of 16 samples | 46.073 to 77.232 | met, extracted core, other blocks schematic |
+| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.8388 at slow_cold, 3sigma of 16 samples | 1.8388 to 2.2364 | met, extracted core, other blocks schematic |
+| Largest gain from vid to iout from 3 to 30 MHz, relative to the gain at 1 kHz | at most -55 dB | -55.475 dB at fast_hot | -59.077 to -55.475 | met, extracted core, other blocks schematic |
+| Output DC error iout - Io, idle, over fixed-seed mismatch at typical, every seed | at least -250, at most 250 nA | 193.04 nA at tt sample 15 | -108.08 to 193.04 | met, extracted core, other blocks schematic |
+| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.36284 V at fast_hot | 0.36284 to 0.44559 | met, extracted core, other blocks schematic |
+| THD at m = 1, 10 kHz | at most -40 dB | -35.247 dB at slow_cold modulation=1 | -42.081 to -35.247 | missed, stretch, extracted core, other blocks schematic |
+| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point | at least 50 mV | 81.064 mV at slow_cold | 81.064 to 115.07 | met, extracted core, other blocks schematic |
+| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point, trim code 011 | at least 50 mV | 62.597 mV at slow_cold trim_code=3 | 62.597 to 86.517 | met, extracted core, other blocks schematic |
+| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point, trim code 100 | at least 50 mV | 68.332 mV at slow_cold trim_code=4 | 68.332 to 99.423 | met, extracted core, other blocks schematic |
+| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 41.681 us at slow_cold | 29.847 to 41.681 | met, extracted core, other blocks schematic |
+| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.212 us at slow_cold temp=85 vdd=2.25 | 31.255 to 42.212 | met, extracted core, other blocks schematic |
+| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -55.957 dB at slow_cold vcm=0.6 | -60.6 to -55.957 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.021868 % of full scale at slow_cold vcm=0.85 | 0.01604 to 0.021868 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.49103 % of full scale at slow_cold vcm=0.85 | 0.31188 to 0.49103 | met, extracted core, other blocks schematic |
+| SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.16 kHz at slow_cold | 49.16 to 72.923 | met, model, parameters from the extracted core and schematic blocks |
 
 The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS match, and core_q
 (Q of the extracted core fed by bench sources at Io = 1 uA, at least 1.7, at most 2.4) 1.9429 at
@@ -187,8 +188,8 @@ wrnodev writes every node as an `.ic` line. Turn them into start values with
 deck of your real runs. This start names no net by hand, so it holds when the blocks change inside.
 Write it again for each corner, supply and trim code that you simulate.
 
-A shorter start names fifteen nets, the lines between the blocks and two inner nets of the core,
-with X your instance of ilotra_lpf and VDD your supply in volts:
+A shorter start, kept as a fallback, names fifteen nets, the lines between the blocks and two
+inner nets of the core, with X your instance of ilotra_lpf and VDD your supply in volts:
 
 ```
 .nodeset v(X.vbp)={VDD-1.06} v(X.xlpf.vbpc)={VDD-1.43} v(X.xlpf.vbn)=0.74
@@ -198,36 +199,33 @@ with X your instance of ilotra_lpf and VDD your supply in volts:
 ```
 
 These levels are within 0.13 V of the live ones at every corner, but they are not enough in every
-deck. `make robustness` places the top netlist alone in sixteen variants of a plain deck
+deck. `make robustness` places the top netlist alone in eight variants of a plain deck
 (benches/client_variants.sp): the supply straight or through 10 ohm, the inputs from two
 independent sources or from one differential source through two controlled sources, each pin
-through 1 kohm, and the trim pins tied to vssa or through 1 kohm, each with and without the fifteen
-lines. It runs them at tt, slow_cold and fast_hot on the extracted core and the schematics of the
-other blocks, and every run that converges reaches the same live operating point.
+through 1 kohm, and the trim pins tied to vssa or through 1 kohm. It runs each with no start, with
+the fifteen lines, and from the supply ramp above, done exactly as written here (the deck ramps,
+writes wrnodev's file and runs a copy of itself with the .nodeset lines included), at tt, slow_cold
+and fast_hot on the extracted core and the schematics of the other blocks. Every run that converges
+reaches the same live operating point.
 
 | Start | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| None | 4 of 8 | 4 of 8 | 6 of 8 |
-| Fifteen lines | 8 of 8 | 5 of 8 | 8 of 8 |
-| Supply ramp | 8 of 8, Newton's iteration alone | 8 of 8, Newton's iteration alone | 7 of 8, through gmin stepping |
-| Live point: Io, fo, Q | 1.0018 uA, 58.88 kHz, 2.036 | 0.8273 uA, 48.71 kHz, 2.013 | 1.3344 uA, 72.35 kHz, 2.051 |
+| Supply ramp | 8 of 8, Newton's iteration alone | 8 of 8, Newton's iteration alone | 8 of 8, through gmin stepping |
+| Fifteen lines | 6 of 8 | 8 of 8 | 8 of 8 |
+| None | 6 of 8 | 8 of 8 | 7 of 8 |
+| Live point: Io, fo, Q | 1.0018 uA, 58.98 kHz, 2.034 | 0.8273 uA, 48.78 kHz, 2.012 | 1.3344 uA, 72.50 kHz, 2.049 |
 
-The first two rows come from `make robustness` (signoff sim of robustness/client.toml). The ramp
-row comes from ngspice run by hand on the eight decks without lines of the same run at each corner,
-each ramped once and then started from its ramp's end. From none and from the fifteen lines,
-ngspice reaches the operating point only through gmin stepping, whose outcome turns on details that
-leave the circuit alone. At slow_cold the fifteen lines fail in three of the four variants with
-independent sources, and with a 10 ohm supply the trim pins' 1 kohm alone turns failure into
-success. No single line is at fault, since leaving out any one of five lines tried left as many
-failures or more. From the ramp's end Newton's iteration converges at tt and slow_cold without gmin
-stepping. At fast_hot it never does, from any start, because of the npn13G2 card's own convergence
-test at that corner (*Ilotra design review*, section "Review of the operating-point work", finding
-31). There gmin stepping from the ramp's end failed in the variant with independent sources, a
-10 ohm supply and tied trim pins, where the fifteen lines succeeded, so try the lines at fast_hot if
-the ramp's start fails.
+From the fifteen lines or from no start, ngspice reaches the operating point only through gmin
+stepping, whose outcome turns on details that leave the circuit alone, so which decks fail moves
+from one revision of the filter to the next. No single line is at fault. At fast_hot Newton's
+iteration never ends, from any start, because of the npn13G2 card's own convergence test at that
+corner (design notes, "Operating point from a dead start"), and the ramp start relies on gmin
+stepping there too. The design notes, section "Client deck start", list every variant.
 
-benches/client.sp is a deck with the fifteen lines and nothing else added, and the own row
-client_fo holds its fo at every corner (design notes, "Client deck start").
+benches/client.sp is a plain deck with the ramp start and nothing else added, in one file: it
+ramps, writes ramp_end.ic, and runs a copy of itself that includes the start values
+(benches/ramp_start.py makes the copy). The own row client_fo holds its fo at every corner
+(design notes, "Client deck start").
 
 ## Blocks
 
@@ -306,7 +304,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make picture` | redraws doc/lpf_core.png |
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
-| `make robustness` | runs the ac bench over 16 seeds, the loops bench and the 16 client deck variants at tt, slow_cold and fast_hot, the step bench over 16 seeds and at code 111 at fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows, whether each client variant reached the live operating point, and the step bench's fo and Q beside the ac bench's; use `make -j2 robustness` |
+| `make robustness` | runs the ac bench over 16 seeds, the loops bench and the 24 client deck variants at tt, slow_cold and fast_hot, the step bench over 16 seeds and at code 111 at fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows, whether each client variant reached the live operating point, and the step bench's fo and Q beside the ac bench's; use `make -j2 robustness` |
 | `make test` | the tests that CI runs |
 | `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
@@ -400,17 +398,20 @@ paper's set and 2.43 dB for Ilotra's, and within 1 Hz to 200 kHz 7.94 and 2.53 d
 ## Open items
 
 signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The SNR stretch row misses 50 dB (see Noise budget). At fast_hot ngspice finds no operating point
-for seed 4 of the 16 mismatch seeds, so the four mismatch rows at the extremes stay open with the
-figures of the other runs, and the trim bench finds none at code 111, so the trim stretch row has no
-fast_hot figure. The cause is ngspice's VBIC convergence test with the kit's npn13G2 card at
-hbt_bcs and 85 C, not the circuit, and the step bench gives fo and Q for those runs without an
-operating point (design notes, "Operating point from a dead start"). THD at full scale (a stretch row)
-misses -40 dB at slow_cold and tt. `make robustness` and `make crossings` reach an operating point
-in every other run of the benches (doc/crossings.rst). The client deck variants of `make robustness`
-reach it in 35 of 48 runs, 21 of the 24 with the fifteen start lines, so that summary fails until a
-start holds in every variant (see Using the filter in a deck).
+The SNR stretch row misses 50 dB (see Noise budget), and THD at full scale (a stretch row) misses
+-40 dB at slow_cold and tt. At fast_hot ngspice's Newton's iteration never converges, because of
+its VBIC convergence test with the kit's npn13G2 card at hbt_bcs and 85 C, so gmin stepping decides
+every operating point there. In the present design every run of the sign-off has one, and the step
+bench of `make robustness` gives fo and Q for any run that has none (design notes, "Operating point
+from a dead start"). `make robustness` reaches the live point in every ac, loops and step run and
+in all 24 client decks started from the supply ramp, and its summary fails on the five client decks
+without the ramp start that have no operating point (see Using the filter in a deck). `make
+crossings` finds the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C,
+and the stopband 0.85 dB past its row at slow devices with fast passives (design notes, "Crossings
+at the trim extremes"). A whole CI run takes about 28 min, past the 20 min it should take, because
+the ripple bench's common-mode runs at fast_hot spend many minutes in rejected steps (design notes,
+"Run time of the whole sign-off").
 
-doc/design_review.rst holds the review of the plan, of the first cut and of the drawn core, with the test that
+doc/design_review.rst holds the review of the plan, of the first cut, of the drawn core and of the operating-point work, with the test that
 covers each finding and the mismatch budget; doc/design_notes.rst holds the failures met while the
 circuit was built, and doc/crossings.rst the figures of the crossings.
