@@ -869,7 +869,10 @@ ngspice spends the time on rejected steps in that transient at fast_hot. The lar
 10 kHz) and of the sine bench (100 to 250 ns) were relaxed, which gives the same figures at tt
 (ripple 0.39914 and 0.399147% at 1 MHz, 0.019872 and 0.019878% at 10 kHz, THD -58.84 and
 -58.80 dB at m = 0.44, -38.70 and -38.74 dB at m = 1, signoff sim, one run each) and at fast_hot
-(ripple at 1 MHz 0.311879 and 0.311883%).
+(ripple at 1 MHz 0.311879 and 0.311883%). With them the clean-clone CI run took 28 min 57 s, its
+sign-off of the filter 1339 s, and the 0.85 V ripple run at fast_hot 594 s in the run before it,
+so the run still misses its 20 min. `.option itl4=40` in the ripple bench did not shorten that
+run (over 700 s, stopped), so the transient needs another change.
 
 Crossings at the trim extremes
 ------------------------------

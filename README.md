@@ -30,7 +30,8 @@ other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 
 2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
 The model, noise budget, logic and flow rows name their own view in the last column. The run is
 the sign-off of a clean-clone CI run of the design with the trimmed vref string and the present
-out_mirror, in which every row holds and every run has an operating point. The two stretch rows
+out_mirror (28 min 57 s in all), in which every binding row holds and every run has an operating
+point. The two stretch rows
 that miss stand in signoff/pending. doc/datasheet.rst holds the same figures in its results table
 (doc/results.rst, written by `make results`).
 
@@ -408,7 +409,7 @@ in all 24 client decks started from the supply ramp, and its summary fails on th
 without the ramp start that have no operating point (see Using the filter in a deck). `make
 crossings` finds the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C,
 and the stopband 0.85 dB past its row at slow devices with fast passives (design notes, "Crossings
-at the trim extremes"). A whole CI run takes about 28 min, past the 20 min it should take, because
+at the trim extremes"). A whole CI run takes 28 min 57 s, past the 20 min it should take, because
 the ripple bench's common-mode runs at fast_hot spend many minutes in rejected steps (design notes,
 "Run time of the whole sign-off").
 
