@@ -31,9 +31,8 @@ other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 
 The model, noise budget, logic and flow rows name their own view in the last column. The run is
 the sign-off of a clean-clone CI run of the design with the trimmed vref string and the present
 out_mirror (28 min 57 s in all), in which every binding row holds and every run has an operating
-point. The two stretch rows
-that miss stand in signoff/pending. doc/datasheet.rst holds the same figures in its results table
-(doc/results.rst, written by `make results`).
+point. The two stretch rows that miss stand in signoff/pending. doc/datasheet.rst holds the same
+figures in its results table (doc/results.rst, written by `make results`).
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
