@@ -256,27 +256,30 @@ def reached_by(run_log):
 
 
 def client_run(path, corner, bounds):
-    """Figures of one client variant run, and why it fails, empty when it passes."""
+    """Figures of one client variant run, how it reached the live point ("-" where it did not), and
+    why it fails, empty when it passes."""
     if not (path / "run.log").is_file():
-        return {}, "no run.log"
-    if FAILURE.search((path / "run.log").read_text(errors="replace")):
-        return {}, "no operating point"
+        return {}, "-", "no run.log"
+    run_log = (path / "run.log").read_text(errors="replace")
+    if FAILURE.search(run_log):
+        return {}, "-", "no operating point"
     if not (path / "post.log").is_file():
-        return {}, "no post.log"
+        return {}, "-", "no post.log"
     found = figures(path)
     if found is None:
-        return {}, "garbled figures"
+        return {}, "-", "garbled figures"
     for needed in ("io_ua", "iout_ua", "vlift_v", "fo_khz", "q"):
         if needed not in found:
-            return found, f"no {needed}"
+            return found, "-", f"no {needed}"
     alive, reason = live(corner, found["io_ua"], found["iout_ua"], found["vlift_v"])
     if not alive:
-        return found, f"not live, {reason}"
+        return found, "-", f"not live, {reason}"
+    method = reached_by(run_log)
     for figure in ("fo_khz", "q"):
         low, high = bounds[figure]
         if not low <= found[figure] <= high:
-            return found, f"{figure} {found[figure]:.4g} outside {low} to {high}"
-    return found, ""
+            return found, method, f"{figure} {found[figure]:.4g} outside {low} to {high}"
+    return found, method, ""
 
 
 def client_variants(folders, bounds):
@@ -302,11 +305,9 @@ def client_variants(folders, bounds):
             parsed.append((corners.index(run[0]), [run[1][key] for key in VARIANT_WORDS], run[0], path))
         for _, settings, corner, path in sorted(parsed):
             runs_seen += 1
-            values, failure = client_run(path, corner, bounds)
+            values, method, failure = client_run(path, corner, bounds)
             words = [describe(value) for describe, value in zip(VARIANT_WORDS.values(), settings)]
-            alive = all(key in values for key in ("io_ua", "iout_ua", "vlift_v")) and \
-                live(corner, values["io_ua"], values["iout_ua"], values["vlift_v"])[0]
-            method = reached_by((path / "run.log").read_text(errors="replace")) if alive else "-"
+            alive = method != "-"
             numbers = [f"{values[key]:{width}.{digits}f}" if key in values else f"{'-':>{width}}"
                        for key, width, digits in (("io_ua", 7, 4), ("iout_ua", 8, 4), ("vlift_v", 8, 4),
                                                   ("fo_khz", 7, 2), ("q", 6, 3))]
