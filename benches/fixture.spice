@@ -12,10 +12,11 @@
 .param dut_open=0
 
 * Supply through its source impedance
-* Vramp takes the whole supply at time zero and falls to 0 V in 10 us, so vdda rises from 0 V in
-* the start-up ramp below. It is 0 V at DC and in every run after that ramp.
+* Vramp takes the whole supply at time zero and falls to 0 V in ramp_time, so vdda rises from 0 V
+* in the start-up ramp below. It is 0 V at DC and in every run after that ramp.
 .param ramp_on=1
-Vramp supply supply_ramped dc 0 pwl(0 {ramp_on*vdd} 10u 0)
+.param ramp_time=10u
+Vramp supply supply_ramped dc 0 pwl(0 {ramp_on*vdd} {ramp_time} 0)
 Rsupply supply_ramped vdda 10
 
 * Differential input through 1 kohm per pin

@@ -15,6 +15,14 @@ HARMONICS = 10
 NPN_PROBES = ("vce_q1", "vce_q2", "vce_q3", "vce_q4", "vce_q5", "vce_q6", "vce_q7", "vce_q8", "vce_q9", "vce_q10",
               "vce_ptat_q1", "vce_ptat_q2", "vce_bias_qcas", "vce_bias_qcr", "vce_bias_qcc")
 
+# Base-emitter probe beside each collector-emitter probe, and the device that both probe
+NPN_BASE_PROBES = tuple("vbe_" + name[len("vce_"):] for name in NPN_PROBES)
+NPN_DEVICES = {"vce_q1": "lpf_core Q1", "vce_q2": "lpf_core Q2", "vce_q3": "lpf_core Q3", "vce_q4": "lpf_core Q4",
+               "vce_q5": "lpf_core Q5", "vce_q6": "lpf_core Q6", "vce_q7": "lpf_core Q7", "vce_q8": "lpf_core Q8",
+               "vce_q9": "lpf_core Q9", "vce_q10": "lpf_core Q10", "vce_ptat_q1": "ptat_bias Q1",
+               "vce_ptat_q2": "ptat_bias Q2", "vce_bias_qcas": "bias_sources QCAS", "vce_bias_qcr": "bias_sources QCR",
+               "vce_bias_qcc": "bias_sources QCC"}
+
 
 class MeasureError(Exception):
     pass
@@ -251,8 +259,39 @@ def bench_startup(folder, share=0.9, live_floor=0.01, output_floor=0.1e-6):
         raise MeasureError(f"operating point holds no live output ({live_output:.4g} A at iout)")
     record = read_table(folder / "startup.txt")
     time = column(record, "time")
-    return {"t90_us": 1e6 * settle_time(time, column(record, "bias"), share * live),
-            "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
+    figures = {"t90_us": 1e6 * settle_time(time, column(record, "bias"), share * live),
+               "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
+
+    # Highest VCE of each npn13G2 while it conducts, from the start of the ramp
+    live_vbe = dict(zip(NPN_BASE_PROBES, read_values(folder / "startup_live_vbe.txt", NPN_BASE_PROBES)))
+    highest = conducting_vce(read_table(folder / "startup_npn.txt"), live_vbe)
+    for probe, (vce, moment) in sorted(highest.items(), key=lambda item: -item[1][0]):
+        print(f"{NPN_DEVICES[probe]}: highest VCE while conducting {vce:.4f} V at {1e6 * moment:.3f} us",
+              file=sys.stderr)
+    figures["vce_ramp_max_v"] = max(vce for vce, moment in highest.values())
+    return figures
+
+
+def conducting_vce(record, live_vbe, window=0.06, probes=NPN_PROBES):
+    """{probe: (highest VCE, its time)} over the samples where VBE is within window of its live value.
+
+    A device conducts about a tenth of its live current or more inside a 60 mV window. Every device
+    must conduct at the end of the record, or the run never reached the operating point.
+    """
+    time = column(record, "time")
+    highest = {}
+    for probe in probes:
+        base_probe = "vbe_" + probe[len("vce_"):]
+        if base_probe not in live_vbe:
+            raise MeasureError(f"no live value of {base_probe}")
+        vce, vbe = column(record, probe), column(record, base_probe)
+        conducting = vbe >= live_vbe[base_probe] - window
+        if not conducting[-1]:
+            raise MeasureError(f"{probe} ends at VBE {vbe[-1]:.4f} V, more than {window} V below its live "
+                               f"{live_vbe[base_probe]:.4f} V: the run did not reach the operating point")
+        index = int(np.argmax(np.where(conducting, vce, -np.inf)))
+        highest[probe] = (float(vce[index]), float(time[index]))
+    return highest
 
 
 # Damped ringing of a small-signal step

@@ -406,12 +406,29 @@ def test_settle_time_never_reached():
         measure.settle_time(time, 0.5 * np.ones_like(time), 0.9)
 
 
-def write_startup(folder, live="0.054 1.0e-6", bias_delay=5e-6, output_delay=8e-6):
+def write_startup(folder, live="0.054 1.0e-6", bias_delay=5e-6, output_delay=8e-6, npn=None):
     time = np.linspace(0, 100e-6, 10001)
     (folder / "startup_live.txt").write_text(f"live live_output\n{live}\n")
     bias = 0.054 * (1 - np.exp(-time / bias_delay))
     output = np.where(time < 20e-6, -5e-6, 1.0e-6 * (1 - np.exp(-(time - 20e-6) / output_delay)))
     write_table(folder / "startup.txt", {"time": time, "bias": bias, "output": output})
+    write_startup_npn(folder, time, npn or {})
+
+
+def write_startup_npn(folder, time, events, live_vbe=0.6):
+    """Every probe at 0.8 V of VCE and its live VBE from 20 us; events {probe: (VCE, VBE, start, end)}."""
+    columns = {"time": time}
+    for probe, base_probe in zip(measure.NPN_PROBES, measure.NPN_BASE_PROBES):
+        columns[probe] = np.where(time < 20e-6, 2.7, 0.8)
+        columns[base_probe] = np.where(time < 20e-6, 0.0, live_vbe)
+    for probe, (vce, vbe, start, end) in events.items():
+        inside = (time >= start) & (time <= end)
+        columns[probe] = np.where(inside, vce, columns[probe])
+        columns["vbe_" + probe[len("vce_"):]] = np.where(inside, vbe, columns["vbe_" + probe[len("vce_"):]])
+    write_table(folder / "startup_npn.txt", columns)
+    names = " ".join(measure.NPN_BASE_PROBES)
+    values = " ".join(f"{live_vbe}" for name in measure.NPN_BASE_PROBES)
+    (folder / "startup_live_vbe.txt").write_text(f"{names}\n{values}\n")
 
 
 def test_startup_rejects_a_dead_operating_point(tmp_path):
@@ -451,6 +468,73 @@ def test_startup_fails_without_the_output_column(tmp_path):
     write_startup(tmp_path)
     record = measure.read_table(tmp_path / "startup.txt")
     write_table(tmp_path / "startup.txt", {"time": record["time"], "bias": record["bias"]})
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+# npn13G2 VCE while conducting after a supply ramp
+
+def test_startup_vce_counts_only_conducting_samples(tmp_path):
+    print("QCC at 1.9 V with VBE 50 mV under its live value, then at 2.4 V with VBE 70 mV under it")
+    write_startup(tmp_path, npn={"vce_bias_qcc": (1.9, 0.55, 21e-6, 22e-6)})
+    figures = measure.bench_startup(tmp_path)
+    assert figures["vce_ramp_max_v"] == pytest.approx(1.9)
+    write_startup(tmp_path, npn={"vce_bias_qcc": (2.4, 0.53, 21e-6, 22e-6)})
+    assert measure.bench_startup(tmp_path)["vce_ramp_max_v"] == pytest.approx(0.8)
+
+
+def test_startup_vce_ignores_the_supply_before_the_device_conducts(tmp_path):
+    print("every probe at 2.7 V of VCE with VBE at 0 before 20 us")
+    write_startup(tmp_path)
+    assert measure.bench_startup(tmp_path)["vce_ramp_max_v"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("order", [("vce_q3", "vce_bias_qcc"), ("vce_bias_qcc", "vce_q3")])
+def test_startup_vce_picks_the_highest_in_either_order(tmp_path, order):
+    print(f"{order[0]} reaches 1.3 V, {order[1]} 1.7 V, both while conducting")
+    write_startup(tmp_path, npn={order[0]: (1.3, 0.6, 25e-6, 26e-6), order[1]: (1.7, 0.62, 30e-6, 31e-6)})
+    assert measure.bench_startup(tmp_path)["vce_ramp_max_v"] == pytest.approx(1.7)
+    record = measure.read_table(tmp_path / "startup_npn.txt")
+    live = dict.fromkeys(measure.NPN_BASE_PROBES, 0.6)
+    highest = measure.conducting_vce(record, live)
+    assert highest[order[1]][0] == pytest.approx(1.7)
+    assert highest[order[1]][1] == pytest.approx(30e-6, abs=1e-8)
+    assert highest[order[0]][0] == pytest.approx(1.3)
+
+
+def test_startup_vce_needs_every_device_live_at_the_end(tmp_path):
+    write_startup(tmp_path, npn={"vce_q8": (0.8, 0.2, 90e-6, 100e-6)})
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+@pytest.mark.parametrize("probe", ["vce_bias_qcc", "vbe_bias_qcc", "vbe_q1"])
+def test_startup_vce_fails_without_a_probe(tmp_path, probe):
+    write_startup(tmp_path)
+    record = measure.read_table(tmp_path / "startup_npn.txt")
+    del record[probe]
+    write_table(tmp_path / "startup_npn.txt", record)
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "", "vbe_q1\n0.6\n", "NAMES\n" + " ".join(["0.6"] * 14) + " garbled\n"])
+def test_startup_vce_needs_the_live_vbe(tmp_path, text):
+    write_startup(tmp_path)
+    path = tmp_path / "startup_live_vbe.txt"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text.replace("NAMES", " ".join(measure.NPN_BASE_PROBES)))
+    with pytest.raises(MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_vce_fails_on_a_garbled_record(tmp_path):
+    write_startup(tmp_path)
+    lines = (tmp_path / "startup_npn.txt").read_text().splitlines()
+    lines[7] = lines[7].rsplit(" ", 1)[0] + " garbled"
+    (tmp_path / "startup_npn.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         measure.bench_startup(tmp_path)
 

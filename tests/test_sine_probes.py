@@ -1,4 +1,4 @@
-"""npn13G2 probe coverage of the sine and idle benches"""
+"""npn13G2 probe coverage of the sine, idle and startup benches"""
 
 import re
 import sys
@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-PROBE = re.compile(r"^let (vce_\w+) = v\(([^)]+)\)(?: - v\(([^)]+)\))?\s*$")
+PROBE = re.compile(r"^let ((?:vce|vbe)_\w+) = v\(([^)]+)\)(?: - v\(([^)]+)\))?\s*$")
 
 
 def subcircuits(text):
@@ -30,14 +30,19 @@ def subcircuits(text):
     return found
 
 
-def bench_probes():
-    """{name: (collector node, emitter node)} from the probe file; 0 where no second node."""
+def probe_lines(kind):
+    """{name: (first node, second node)} of the probe file's lines of one kind; 0 where no second node."""
     probes = {}
     for line in (ROOT / "benches" / "npn_probes.spice").read_text().splitlines():
         match = PROBE.match(line)
-        if match:
+        if match and match.group(1).startswith(kind + "_"):
             probes[match.group(1)] = (match.group(2), match.group(3) or "0")
     return probes
+
+
+def bench_probes():
+    """{name: (collector node, emitter node)} of the collector-emitter probes."""
+    return probe_lines("vce")
 
 
 def top_name(net, top_ports, top_map):
@@ -76,7 +81,7 @@ def npn_nodes():
                 model = device.index("npn13G2")
                 collector, base, emitter = device[1:4]
                 assert model == 5, f"unexpected npn13G2 line {' '.join(device)}"
-                nodes.append((f"{instance}.{device[0]}", name(collector), name(emitter)))
+                nodes.append((f"{instance}.{device[0]}", name(collector), name(emitter), name(base)))
     return nodes
 
 
@@ -85,12 +90,26 @@ def test_every_npn_has_a_probe():
     nodes = npn_nodes()
     print(f"{len(nodes)} npn13G2 instances, {len(probes)} probes")
     assert len(nodes) > 300
-    missing = sorted({(device.split("[")[0], collector, emitter) for device, collector, emitter in nodes
+    missing = sorted({(device.split("[")[0], collector, emitter) for device, collector, emitter, base in nodes
                       if (collector, emitter) not in probes})
     assert not missing, f"npn13G2 without a probe: {missing}"
 
 
-@pytest.mark.parametrize("bench, record", [("sine", "sine.txt"), ("idle", "idle_vce.txt")])
+def test_every_probe_has_its_base_emitter_probe():
+    collector_probes, base_probes = bench_probes(), probe_lines("vbe")
+    nodes = npn_nodes()
+    print(f"{len(collector_probes)} collector-emitter and {len(base_probes)} base-emitter probes")
+    assert set(base_probes) == {"vbe_" + name[len("vce_"):] for name in collector_probes}
+    assert tuple(base_probes) == measure.NPN_BASE_PROBES
+    for name, (collector, emitter) in collector_probes.items():
+        bases = {base for device, device_collector, device_emitter, base in nodes
+                 if (device_collector, device_emitter) == (collector, emitter)}
+        assert bases == {base_probes["vbe_" + name[len("vce_"):]][0]}, f"{name}: bases {bases}"
+        assert base_probes["vbe_" + name[len("vce_"):]][1] == emitter, name
+
+
+@pytest.mark.parametrize("bench, record", [("sine", "sine.txt"), ("idle", "idle_vce.txt"),
+                                           ("startup", "startup_npn.txt")])
 def test_bench_writes_the_probes_that_measure_reads(bench, record):
     probes = bench_probes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -98,6 +117,25 @@ def test_bench_writes_the_probes_that_measure_reads(bench, record):
     written = re.search(rf"^wrdata {re.escape(record)} (.*)$", deck, re.M).group(1).split()
     assert set(probes) == set(measure.NPN_PROBES)
     assert set(measure.NPN_PROBES) <= set(written)
+    if bench == "startup":
+        assert set(measure.NPN_BASE_PROBES) <= set(written)
+
+
+def test_startup_saves_every_probe_node():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in deck.splitlines() if line.startswith(".save"))))
+    nodes = {node for pair in list(bench_probes().values()) + list(probe_lines("vbe").values()) for node in pair}
+    missing = sorted(nodes - saved - {"0"})
+    print(f"{len(nodes)} probe nodes, {len(saved)} saved")
+    assert not missing, f"startup saves no {missing}"
+
+
+def test_startup_writes_the_live_base_emitter_probes():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    header = re.search(r'^echo "(vbe_[^"]*)" > startup_live_vbe.txt$', deck, re.M).group(1).split()
+    values = re.search(r'^echo "([^"]*)" >> startup_live_vbe.txt$', deck, re.M).group(1).split()
+    assert tuple(header) == measure.NPN_BASE_PROBES
+    assert values == [f"$&{name}" for name in header]
 
 
 def test_probe_parser_reads_both_forms():

@@ -321,7 +321,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | noise | noise_na | .noise of the load current, 1 Hz to 200 kHz |
 | ripple | ripple_10k_pct, ripple_1m_pct | 50 mV tone on the supply at 10 kHz and at 1 MHz |
 | idle | idd_ua, offset_na | supply current from a transient at vid = 0; iout DC minus Io, with Io the drain current of the PTAT cell's MB |
-| startup | t90_us, output_t90_us | supply ramp 0 to VDD in 10 us from every node at zero, vdig 20 us later; time for the PTAT resistor voltage, and for iout, to stay above 90% of their values at the live operating point |
+| startup | t90_us, output_t90_us, vce_ramp_max_v | supply ramp 0 to VDD in 10 us (1 us for the row npn_vce_ramp_1us) from every node at zero, vdig 20 us later; time for the PTAT resistor voltage, and for iout, to stay above 90% of their values at the live operating point; highest VCE of every npn13G2 while its VBE is within 60 mV of its value at the operating point, printed with the device's name |
 | trim | fo_error_pct, code, fo_khz_000 to fo_khz_111 | command bench benches/trim.py: whole-filter ac at each of the eight codes, with the code's pins high from the start of the fixture's supply ramp; the code nearest 61 kHz |
 | ptat_loop | loop_gain_db | peak return ratio of the PTAT self-bias loop (Tian probe between pref and vbp) |
 | loops | pm_min_deg | smaller phase margin of the core's follower loop and the lift regulator (Tian probes) |
