@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 BENCHES := ac sine noise ripple idle startup ptat_loop loops budget
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists layout rules picture typical crossings robustness plots plots-transistor results spread test signoff unit flow clean
+.PHONY: all netlists layout rules picture typical crossings robustness supply-events plots plots-transistor results spread test signoff unit flow clean
 
 all: netlists layout build/lpf_core.extracted.spice build/start_nodes.spice
 
@@ -143,6 +143,10 @@ build/robustness/client_%.log:
 	@mkdir -p build/robustness
 	@echo "client deck variants at $*"
 	-@signoff sim robustness/client.toml client_variants --corner $* --samples 0 -j 2 $(CLIENT_VARIANTS) --out build/robustness/client_$* > $@ 2>&1
+
+# Hold every npn13G2 on the return from a supply dip and on a 1 ms supply ramp at fast_hot, outside CI
+supply-events: all
+	signoff sim robustness/transient.toml supply_events --corner fast_hot --samples 0 -j 1 --out build/supply_events
 
 # Write the bench fixture's start-up ramp with the inner nets of the leaves
 build/start_nodes.spice: $(NETLISTS) build/lpf_core.extracted.spice benches/start_nodes.py

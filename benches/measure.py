@@ -263,22 +263,26 @@ def bench_startup(folder, share=0.9, live_floor=0.01, output_floor=0.1e-6):
                "output_t90_us": 1e6 * settle_time(time, column(record, "output"), share * live_output)}
 
     # Highest VCE of each npn13G2 while it conducts, from the start of the ramp
-    live_vbe = dict(zip(NPN_BASE_PROBES, read_values(folder / "startup_live_vbe.txt", NPN_BASE_PROBES)))
-    highest = conducting_vce(read_table(folder / "startup_npn.txt"), live_vbe)
-    for probe, (vce, moment) in sorted(highest.items(), key=lambda item: -item[1][0]):
-        print(f"{NPN_DEVICES[probe]}: highest VCE while conducting {vce:.4f} V at {1e6 * moment:.3f} us",
-              file=sys.stderr)
-    figures["vce_ramp_max_v"] = max(vce for vce, moment in highest.values())
+    live_vbe = read_live_vbe(folder / "startup_live_vbe.txt")
+    figures["vce_ramp_max_v"] = highest_conducting_vce(read_table(folder / "startup_npn.txt"), live_vbe, "ramp")
     return figures
 
 
-def conducting_vce(record, live_vbe, window=0.06, probes=NPN_PROBES):
+def read_live_vbe(path):
+    return dict(zip(NPN_BASE_PROBES, read_values(path, NPN_BASE_PROBES)))
+
+
+def conducting_vce(record, live_vbe, window=0.06, probes=NPN_PROBES, start=None):
     """{probe: (highest VCE, its time)} over the samples where VBE is within window of its live value.
 
     A device conducts about a tenth of its live current or more inside a 60 mV window. Every device
-    must conduct at the end of the record, or the run never reached the operating point.
+    must conduct at the end of the record, or the run never reached the operating point. With start,
+    only the samples from that time on count.
     """
     time = column(record, "time")
+    counted = np.ones(time.size, dtype=bool) if start is None else time >= start
+    if not counted.any():
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s, before {start:.4g} s")
     highest = {}
     for probe in probes:
         base_probe = "vbe_" + probe[len("vce_"):]
@@ -289,9 +293,27 @@ def conducting_vce(record, live_vbe, window=0.06, probes=NPN_PROBES):
         if not conducting[-1]:
             raise MeasureError(f"{probe} ends at VBE {vbe[-1]:.4f} V, more than {window} V below its live "
                                f"{live_vbe[base_probe]:.4f} V: the run did not reach the operating point")
-        index = int(np.argmax(np.where(conducting, vce, -np.inf)))
+        index = int(np.argmax(np.where(conducting & counted, vce, -np.inf)))
         highest[probe] = (float(vce[index]), float(time[index]))
     return highest
+
+
+def highest_conducting_vce(record, live_vbe, event, start=None):
+    """Print every device's highest VCE while conducting, and return the highest of them."""
+    highest = conducting_vce(record, live_vbe, start=start)
+    for probe, (vce, moment) in sorted(highest.items(), key=lambda item: -item[1][0]):
+        print(f"{event}: {NPN_DEVICES[probe]}, highest VCE while conducting {vce:.4f} V at {1e6 * moment:.3f} us",
+              file=sys.stderr)
+    return max(vce for vce, moment in highest.values())
+
+
+def bench_supply_events(folder):
+    live_vbe = read_live_vbe(folder / "events_live_vbe.txt")
+    dip_start = read_value(folder / "events_dip_start.txt", "dip_start")
+    return {"vce_dip_max_v": highest_conducting_vce(read_table(folder / "events_dip.txt"), live_vbe, "dip",
+                                                    start=dip_start),
+            "vce_slow_ramp_max_v": highest_conducting_vce(read_table(folder / "events_slow_ramp.txt"), live_vbe,
+                                                          "slow ramp")}
 
 
 # Damped ringing of a small-signal step
@@ -553,7 +575,7 @@ def bench_idle(folder):
 
 
 BENCHES = {"ac": bench_ac, "idle": bench_idle, "startup": bench_startup, "sine": bench_sine, "ripple": bench_ripple,
-           "loops": bench_loops, "ptat_loop": bench_ptat_loop, "step": bench_step}
+           "loops": bench_loops, "ptat_loop": bench_ptat_loop, "step": bench_step, "supply_events": bench_supply_events}
 
 
 def main(argv):

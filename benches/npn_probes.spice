@@ -14,7 +14,7 @@ let vce_ptat_q1 = v(xdut.xlpf.xptat.base)
 let vce_ptat_q2 = v(xdut.xlpf.xptat.q2_collector) - v(xdut.xlpf.xptat.ptat_r)
 let vce_bias_qcas = v(xdut.xlpf.xbias.casc_level) - v(xdut.xlpf.xbias.stack_low)
 let vce_bias_qcr = v(xdut.xlpf.vcas) - v(xdut.xlpf.xbias.casc_level)
-let vce_bias_qcc = v(vdda) - v(xdut.xlpf.ccol)
+let vce_bias_qcc = v(xdut.xlpf.xbias.qcc_collector) - v(xdut.xlpf.ccol)
 let vbe_q1 = v(xdut.a) - v(xdut.vlift)
 let vbe_q2 = v(xdut.xlpf.b) - v(xdut.a)
 let vbe_q3 = v(xdut.xlpf.b) - v(xdut.xlpf.x1)

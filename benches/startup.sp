@@ -10,10 +10,7 @@ xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf
 
 * Bias, output and the terminals of every npn13G2
 .save v(xdut.xlpf.xptat.ptat_r) i(vsense)
-.save v(vdda) v(xdut.a) v(xdut.vlift) v(xdut.xlpf.b) v(xdut.xlpf.x1) v(xdut.xlpf.x2) v(xdut.xlpf.h)
-.save v(xdut.xlpf.b5) v(xdut.xlpf.c6) v(xdut.xlpf.ccol) v(xdut.xlpf.vcas) v(xdut.xlpf.xcore.c4)
-.save v(xdut.xlpf.xcore.m9) v(xdut.xlpf.xptat.base) v(xdut.xlpf.xptat.q2_collector)
-.save v(xdut.xlpf.xbias.casc_level) v(xdut.xlpf.xbias.stack_low) v(xdut.xlpf.xbias.qcc_collector)
+.include $ROOT/benches/npn_nodes.spice
 
 * Step at most 10 ns: the core wakes up sharply near 19 us at tt, and longer steps stopped there.
 

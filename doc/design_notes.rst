@@ -892,3 +892,60 @@ The same crossings give a stopband of -54.15 dB at slow devices with fast passiv
 the -55 dB of the stopband row, and -55.20 dB at ff, 2.25 V and 85 C. The stopband row is judged
 at the three corners, where it holds (-55.47 dB at fast_hot), and the note "Stopband after the
 mirror change" gives the capacitor at d that recovers it and why it was left out.
+
+npn13G2 VCE on supply ramps
+---------------------------
+The sine bench read npn13G2 VCE only during the tone, and the startup bench saved only the PTAT
+resistor voltage and iout, so no bench looked at VCE during power-up. Read from the start of the
+ramp while each device's VBE is within 60 mV of its value at the operating point, QCC reached
+2.051 V at 8.45 us of the 10 us ramp and 2.488 V at 2.49 us of a 1 us ramp at fast_hot (startup
+bench, before the fix). QCC's collector sat on vdda and its emitter follows vcas, whose feed MPFM
+waits for the PTAT bias and then for the feed mirror chain. On the 10 us ramp the bias wakes near
+7.5 us at about 2.1 V of supply, and the core then charges C1 and C2 through Q3 and Q8 from ccol
+with up to 60 uA through QCC, while vcas is still 0.9 V short of its level. A series sg13_hv
+cascode cannot take that voltage at rest, because QCC keeps only 0.84 to 0.90 V at slow_cold and
+an hv NMOS needs 0.8 to 1.0 V of VGS.
+
+Each attempt below ran in a copy of the fast_hot startup deck with an edited bias_sources netlist,
+reading every npn13G2 in the same way with the VBE at the end of the run as its live value. The
+figures are the highest VCE while conducting and the device that has it.
+
+==============================================================  ===============  ========================
+Change                                                          10 us ramp       1 us ramp
+==============================================================  ===============  ========================
+none                                                            2.05, QCC        2.49, QCC
+rppd divider with the vcas stack, switched off by a vbp copy    1.51, QCC        2.44, QCC
+npn follower from vdda, base pulled down by a feed copy         1.50, QCC        1.61, Q8; 1.59, Q3
+rppd divider through an npn diode, diverted by a feed copy      1.51, QCC        1.93, QCC
+the same, 1.2 pF across the divider, 6.8 kohm collector         1.37, QCC        1.70, QCC
+hv NMOS follower from vdda, 4u/1u, 6.8 kohm collector           1.34, QCC        1.53, QCC; 1.50, Q3
+hv NMOS follower 40u/1u, 20 kohm collector                      1.27, QCC        1.53, Q3; 1.42, QCC
+the same, CFEED 30 by 30 um                                     1.31, QCC        1.42, QCC; 1.38, Q3
+==============================================================  ===============  ========================
+
+The switched divider failed because its switch gate rose with the supply on the fast ramp and cut
+it off. The npn follower held vcas at vdda - VBE, so ccol floated up to 1.75 V with no load, and
+Q8 and Q3 then woke with their emitters near 0 V. The diode divider lagged the fast ramp and left
+QCC charging ccol 1 V short. The hv NMOS follower with gate and drain on vdda holds vcas one VGS
+below the supply without lag and turns itself off at rest, where vdda - vcas stays below its
+threshold, raised by body effect. A collector resistor takes up the supply while QCC carries the
+core's charging current. The larger CFEED slows the feed, so that vcas reaches its level after the
+core's emitters have risen, which keeps Q3 below 1.5 V when it wakes.
+
+The fix is the last row: MNPU (40u/1u), RCC (20 kohm) from vdda to the QCC collectors, and CFEED of
+30 by 30 um. At rest MNPU carries 1.1 nA at fast_hot, with VGS 0.66 V against a threshold of 0.96 V,
+and under 1 fA at slow_cold, and RCC drops 73 mV at fast_hot and 54 mV at slow_cold, so QCC keeps 1.167
+and 0.841 V (operating points of the idle bench's deck). The sign-off benches give, at fast_hot:
+1.306 V on the 10 us ramp (QCC at 8.81 us) and 1.424 V on the 1 us ramp (QCC at 1.00 us, Q3 1.382 V,
+Q8 1.371 V) from `signoff sim signoff/ilotra.toml startup`, and 1.287 V on the return from a 20 us
+dip to 0 V and 1.167 V on a 1 ms ramp from `make supply-events`. The specification bounds VCE at
+fast_hot only. At tt the ramps give 1.492 V (10 us) and 1.556 V (1 us), and at slow_cold 1.540 and
+1.612 V, all QCC at or near the end of the ramp, where MNPU's VGS is larger.
+
+The rest of the filter did not move: the idle bench gives the offset at slow_cold as before (-5.164
+nA) with its saturation margins within 3 uV, and at fast_hot the margins of the last whole run
+(115.07, 86.517 and 99.423 mV at codes 000, 011 and 100), all 16 fast_hot seeds of the ac bench
+converge (fo 70.20 to 75.20 kHz, stopband -55.75 dB at the nominal run), and the start-up times at
+slow_cold are 9.81 us and 41.70 us (42.22 us at 2.25 V and 85 C). The 1 MHz ripple at slow_cold
+reads 0.498% against 0.491%, and the largest VCE during the tone at fast_hot falls from 1.245 to
+1.173 V, by RCC's drop (signoff sim runs of each bench).

@@ -539,6 +539,48 @@ def test_startup_vce_fails_on_a_garbled_record(tmp_path):
         measure.bench_startup(tmp_path)
 
 
+def write_supply_events(folder, dip_events=None, slow_events=None, dip_start=50e-6):
+    time = np.linspace(0, 100e-6, 10001)
+    write_startup_npn(folder, time, dip_events or {})
+    (folder / "startup_npn.txt").rename(folder / "events_dip.txt")
+    write_startup_npn(folder, time, slow_events or {})
+    (folder / "startup_npn.txt").rename(folder / "events_slow_ramp.txt")
+    (folder / "startup_live_vbe.txt").rename(folder / "events_live_vbe.txt")
+    (folder / "events_dip_start.txt").write_text(f"dip_start\n{dip_start}\n")
+
+
+def test_supply_events_count_the_dip_from_its_start(tmp_path):
+    print("QCC at 1.8 V while conducting at 30 us, before the dip at 50 us, and at 1.4 V at 60 us")
+    write_supply_events(tmp_path, dip_events={"vce_bias_qcc": (1.8, 0.6, 30e-6, 31e-6), "vce_q3": (1.4, 0.6, 60e-6, 61e-6)},
+                        slow_events={"vce_q8": (1.1, 0.58, 70e-6, 71e-6)})
+    figures = measure.bench_supply_events(tmp_path)
+    assert figures["vce_dip_max_v"] == pytest.approx(1.4)
+    assert figures["vce_slow_ramp_max_v"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("order", [("vce_q2", "vce_q6"), ("vce_q6", "vce_q2")])
+def test_supply_events_pick_the_highest_in_either_order(tmp_path, order):
+    write_supply_events(tmp_path, dip_events={order[0]: (1.2, 0.6, 60e-6, 61e-6), order[1]: (1.6, 0.6, 70e-6, 71e-6)})
+    assert measure.bench_supply_events(tmp_path)["vce_dip_max_v"] == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("missing", ["events_dip.txt", "events_slow_ramp.txt", "events_live_vbe.txt",
+                                     "events_dip_start.txt"])
+def test_supply_events_fail_without_a_file(tmp_path, missing):
+    write_supply_events(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError):
+        measure.bench_supply_events(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["dip_start\ngarbled\n", "dip_start\n2e-4\n"])
+def test_supply_events_fail_on_a_garbled_or_late_dip_start(tmp_path, text):
+    write_supply_events(tmp_path)
+    (tmp_path / "events_dip_start.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.bench_supply_events(tmp_path)
+
+
 def test_read_value_garbled(tmp_path):
     (tmp_path / "v.txt").write_text("live\nnan\n")
     with pytest.raises(MeasureError):

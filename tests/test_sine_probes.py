@@ -109,7 +109,8 @@ def test_every_probe_has_its_base_emitter_probe():
 
 
 @pytest.mark.parametrize("bench, record", [("sine", "sine.txt"), ("idle", "idle_vce.txt"),
-                                           ("startup", "startup_npn.txt")])
+                                           ("startup", "startup_npn.txt"), ("supply_events", "events_dip.txt"),
+                                           ("supply_events", "events_slow_ramp.txt")])
 def test_bench_writes_the_probes_that_measure_reads(bench, record):
     probes = bench_probes()
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -117,23 +118,25 @@ def test_bench_writes_the_probes_that_measure_reads(bench, record):
     written = re.search(rf"^wrdata {re.escape(record)} (.*)$", deck, re.M).group(1).split()
     assert set(probes) == set(measure.NPN_PROBES)
     assert set(measure.NPN_PROBES) <= set(written)
-    if bench == "startup":
+    if bench in ("startup", "supply_events"):
         assert set(measure.NPN_BASE_PROBES) <= set(written)
 
 
-def test_startup_saves_every_probe_node():
-    deck = (ROOT / "benches" / "startup.sp").read_text()
-    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in deck.splitlines() if line.startswith(".save"))))
+def test_saved_nodes_hold_every_probe_node():
+    text = (ROOT / "benches" / "npn_nodes.spice").read_text()
+    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in text.splitlines() if line.startswith(".save"))))
     nodes = {node for pair in list(bench_probes().values()) + list(probe_lines("vbe").values()) for node in pair}
     missing = sorted(nodes - saved - {"0"})
     print(f"{len(nodes)} probe nodes, {len(saved)} saved")
-    assert not missing, f"startup saves no {missing}"
+    assert not missing, f"npn_nodes.spice saves no {missing}"
 
 
-def test_startup_writes_the_live_base_emitter_probes():
-    deck = (ROOT / "benches" / "startup.sp").read_text()
-    header = re.search(r'^echo "(vbe_[^"]*)" > startup_live_vbe.txt$', deck, re.M).group(1).split()
-    values = re.search(r'^echo "([^"]*)" >> startup_live_vbe.txt$', deck, re.M).group(1).split()
+@pytest.mark.parametrize("bench, record", [("startup", "startup_live_vbe.txt"), ("supply_events", "events_live_vbe.txt")])
+def test_ramp_benches_save_and_write_the_live_base_emitter_probes(bench, record):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include $ROOT/benches/npn_nodes.spice" in deck
+    header = re.search(rf'^echo "(vbe_[^"]*)" > {re.escape(record)}$', deck, re.M).group(1).split()
+    values = re.search(rf'^echo "([^"]*)" >> {re.escape(record)}$', deck, re.M).group(1).split()
     assert tuple(header) == measure.NPN_BASE_PROBES
     assert values == [f"$&{name}" for name in header]
 

@@ -286,10 +286,10 @@ C {lab_pin.sym} 2840 460 0 0 {name=l428 lab=feed_gate}
 C {lab_pin.sym} 2880 490 0 0 {name=l429 lab=vcas}
 C {lab_pin.sym} 2880 460 0 0 {name=l430 lab=vdda}
 T {low-drop feed mirror, 0.2 V of drop left at slow_cold} 2970 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2860 650 0 0 {name=CFEED model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2860 650 0 0 {name=CFEED model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 2860 620 0 0 {name=l431 lab=feed_gate}
 C {lab_pin.sym} 2860 680 0 0 {name=l432 lab=vdda}
-T {small decoupling, so the feed reaches vcas within 1 us of the bias} 2970 640 0 0 0.2 0.2 {}
+T {slows the feed, so that vcas reaches its level only after the core's emitters rise at start-up} 2970 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 840 0 0 {name=MSU w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.15p ad=0.15p ps=1.6u pd=1.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2880 810 0 0 {name=l433 lab=vdda}
 C {lab_pin.sym} 2840 840 0 0 {name=l434 lab=vssa}
@@ -359,11 +359,21 @@ C {lab_pin.sym} 2860 3090 0 0 {name=l473 lab=vcas}
 C {lab_pin.sym} 2860 3150 0 0 {name=l474 lab=vssa}
 T {small, so vcas follows the feed within 1 us} 2970 3110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2860 3310 0 0 {name=QCC[2:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 2880 3280 0 0 {name=l475 lab=vdda}
+C {lab_pin.sym} 2880 3280 0 0 {name=l475 lab=qcc_collector}
 C {lab_pin.sym} 2840 3310 0 0 {name=l476 lab=vcas}
 C {lab_pin.sym} 2880 3340 0 0 {name=l477 lab=ccol}
 C {lab_pin.sym} 2880 3310 0 0 {name=l478 lab=vssa}
 T {collector cascode, 1 uA per copy, no body effect, selft=0 below 0.1 K} 2970 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2860 3500 0 0 {name=RCC w=1u l=77u model=rppd body=vdda spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2860 3470 0 0 {name=l1101 lab=vdda}
+C {lab_pin.sym} 2860 3530 0 0 {name=l1102 lab=qcc_collector}
+T {20 kohm: takes up the supply while QCC charges the core at start-up, 73 mV at rest at fast_hot} 2970 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 3690 0 0 {name=MNPU w=40u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=20p ad=20p ps=81u pd=81u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2880 3660 0 0 {name=l1103 lab=vdda}
+C {lab_pin.sym} 2840 3690 0 0 {name=l1104 lab=vdda}
+C {lab_pin.sym} 2880 3720 0 0 {name=l1105 lab=vcas}
+C {lab_pin.sym} 2880 3690 0 0 {name=l1106 lab=vssa}
+T {start-up follower: holds vcas one VGS below vdda until the feed is live; at rest 1.1 nA at fast_hot, where VGS is 0.66 V against 0.96 V of threshold} 2970 3680 0 0 0.2 0.2 {}
 T {vlift regulator} 3360 -1180 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 3420 -1060 0 0 {name=RPTAIL[1:0] w=1u l=77u model=rppd body=vdda spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 3420 -1090 0 0 {name=l151 lab=vdda}
