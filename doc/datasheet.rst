@@ -42,7 +42,7 @@ so that vcas and vlift hold at every code.
    * - ptat_bias
      - npn13G2 delta-VBE cell of 16 and 128 instances, trimmed rppd string, start-up kick
    * - bias_sources
-     - cascoded PMOS sources into the core, 2 Io sink at x2, collector cascodes, vlift regulator at 0.29 V from a trimmed vref string
+     - cascoded PMOS sources into the core, 2 Io sink at x2, collector followers behind a 20 kohm collector resistor, a start-up follower on vcas, vlift regulator at 0.29 V from a trimmed vref string
    * - lpf_core
      - Q1 to Q10 as 432 npn13G2 instances, C1 and C2 as 16 units of 6.25 pF each on vlift, 36 pF from vlift to vssa
    * - out_mirror
@@ -236,29 +236,29 @@ the ac bench against 61 kHz. Both are at code 000.
      - Cutoff error from 61 kHz
    * - slow_cold
      - 0.827
-     - -4.13
-     - 48.690
-     - -20.2%
+     - -5.16
+     - 48.752
+     - -20.1%
    * - tt
      - 1.002
-     - -7.13
-     - 58.858
-     - -3.5%
+     - -8.52
+     - 58.949
+     - -3.4%
    * - fast_hot
      - 1.334
-     - -11.50
-     - 72.316
-     - +18.6%
+     - -13.82
+     - 72.453
+     - +18.8%
    * - tt, 16 mismatch seeds
      - 0.982 to 1.025
-     - -98.6 to +123.7, sigma 58.1
-     - 55.872 to 60.782
-     - -8.4% to -0.4%
+     - -111.9 to +102.1, sigma 75.7
+     - 57.059 to 61.239
+     - -6.5% to +0.4%
 
 The offset rows come from ``signoff sim signoff/ilotra.toml idle`` at each corner and with
 ``--samples 16`` at tt, the fo rows from ``signoff sim signoff/ilotra.toml ac`` in the same way,
 both in the whole signoff run of the README (extracted core). Without mismatch the offset stays
-within 12 nA. Over the 16 seeds its sigma is 58.1 nA, 5.8% of Io. Most of it is the IS mismatch of
+within 14 nA. Over the 16 seeds its sigma is 75.7 nA (sample standard deviation), 7.6% of Io. Most of it is the IS mismatch of
 Q1 to Q6, which scales the DC gain. Q1 to Q4 have 32 instances each and Q5 and Q6 have 8, because
 more capacitance at b5 and c6 would raise the stopband. The next largest share, about 30 nA, is the
 mismatch of the Q7 to Q10 areas, which sets c. The corner spread of fo, about -20% to +19%, is what
@@ -354,6 +354,52 @@ from 16 seeds is known to about 18%. The group sigmas add in quadrature to 169 n
 with every device, and a second draw (``--seed 2``) gives 142 nA with every device, 155 nA for
 Q1 to Q6 and 27 nA for Q7 to Q10.
 
+Power-up
+--------
+
+The filter starts by itself when you ramp the supply, and the trim pins may stay low until the logic
+is up. While the supply comes up, every npn13G2 stays below 1.5 V of VCE at fast_hot whenever it
+conducts, that is, while its VBE is within 60 mV of its value at the operating point. The collector
+followers QCC that set ccol follow vcas, whose feed waits for the PTAT bias. A start-up follower
+MNPU therefore holds vcas one VGS below the supply until the feed is live and is off at rest, and a
+20 kohm resistor in the followers' collectors takes up the supply while they charge the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Supply event, from every node at zero
+     - Highest VCE at fast_hot
+     - at tt
+     - at slow_cold
+     - Run
+   * - Ramp to the full supply in 10 us
+     - 1.306 V, QCC
+     - 1.492 V, QCC
+     - 1.540 V, QCC
+     - startup bench, row npn_vce_ramp
+   * - Ramp in 1 us
+     - 1.424 V, QCC
+     - 1.556 V, QCC
+     - 1.612 V, QCC
+     - startup bench, row npn_vce_ramp_1us
+   * - Ramp in 1 ms
+     - 1.167 V, QCC
+     -
+     -
+     - ``make supply-events``
+   * - Return from a 20 us dip to 0 V, 10 us return
+     - 1.287 V, QCC
+     -
+     -
+     - ``make supply-events``
+
+The figures of the 10 us ramp and the fast_hot figure of the 1 us ramp come from the whole signoff
+run of the README, the others from one ``signoff sim`` run each (extracted core, other blocks
+schematic). The specification bounds VCE at the highest supply, fast and hot. At tt and slow_cold,
+which it does not bound, QCC passes 1.5 V by up to 0.11 V at or near the end of the ramp, at 2.5
+and 2.25 V of supply.
+
 Plots
 -----
 
@@ -413,7 +459,7 @@ the input range that the core takes at node a, so the first section's iout can r
 section's vi_input. Note that iout is sourced by a PMOS mirror while node a must have its current
 sunk, so a 1:1 NMOS mirror has to sit between them. Both sections must run from one PTAT cell, or from two cells at the same trim
 code, because the second section reads any difference between the first's DC output and its own
-Io as an input offset. With the mismatch offset of the table above (sigma 58.1 nA at tt), that
+Io as an input offset. With the mismatch offset of the table above (sigma 75.7 nA at tt), that
 difference is the main DC error of a cascade.
 
 Trim register

@@ -872,7 +872,11 @@ ngspice spends the time on rejected steps in that transient at fast_hot. The lar
 (ripple at 1 MHz 0.311879 and 0.311883%). With them the clean-clone CI run took 28 min 57 s, its
 sign-off of the filter 1339 s, and the 0.85 V ripple run at fast_hot 594 s in the run before it,
 so the run still misses its 20 min. `.option itl4=40` in the ripple bench did not shorten that
-run (over 700 s, stopped), so the transient needs another change.
+run (over 700 s, stopped), so the transient needs another change. The clean-clone CI run after the
+start-up follower on vcas took 22 min 26 s, with 1055 s for the filter's spec check and 119 s for
+its faults. In it the ripple bench at fast_hot took 429 s and its common-mode runs 212 and 164 s
+(times of the run folders' files), so those runs no longer set the end of the run, and it still
+misses its 20 min.
 
 Crossings at the trim extremes
 ------------------------------
@@ -934,13 +938,13 @@ core's emitters have risen, which keeps Q3 below 1.5 V when it wakes.
 
 The fix is the last row: MNPU (40u/1u), RCC (20 kohm) from vdda to the QCC collectors, and CFEED of
 30 by 30 um. At rest MNPU carries 1.1 nA at fast_hot, with VGS 0.66 V against a threshold of 0.96 V,
-and under 1 fA at slow_cold, and RCC drops 73 mV at fast_hot and 54 mV at slow_cold, so QCC keeps 1.167
-and 0.841 V (operating points of the idle bench's deck). The sign-off benches give, at fast_hot:
-1.306 V on the 10 us ramp (QCC at 8.81 us) and 1.424 V on the 1 us ramp (QCC at 1.00 us, Q3 1.382 V,
-Q8 1.371 V) from `signoff sim signoff/ilotra.toml startup`, and 1.287 V on the return from a 20 us
-dip to 0 V and 1.167 V on a 1 ms ramp from `make supply-events`. The specification bounds VCE at
-fast_hot only. At tt the ramps give 1.492 V (10 us) and 1.556 V (1 us), and at slow_cold 1.540 and
-1.612 V, all QCC at or near the end of the ramp, where MNPU's VGS is larger.
+and under 1 fA at slow_cold, and RCC drops 73 mV at fast_hot and 54 mV at slow_cold, so QCC keeps
+1.167 and 0.841 V (operating points of the idle bench's deck). The sign-off benches give, at
+fast_hot: 1.306 V on the 10 us ramp (QCC at 8.81 us) and 1.424 V on the 1 us ramp (QCC at 1.00 us,
+Q3 1.382 V, Q8 1.371 V) from `signoff sim signoff/ilotra.toml startup`, and 1.287 V on the return
+from a 20 us dip to 0 V and 1.167 V on a 1 ms ramp from `make supply-events`. The specification
+bounds VCE at fast_hot only. At tt the ramps give 1.492 V (10 us) and 1.556 V (1 us), and at
+slow_cold 1.540 and 1.612 V, all QCC at or near the end of the ramp, where MNPU's VGS is larger.
 
 The rest of the filter did not move: the idle bench gives the offset at slow_cold as before (-5.164
 nA) with its saturation margins within 3 uV, and at fast_hot the margins of the last whole run
@@ -949,3 +953,10 @@ converge (fo 70.20 to 75.20 kHz, stopband -55.75 dB at the nominal run), and the
 slow_cold are 9.81 us and 41.70 us (42.22 us at 2.25 V and 85 C). The 1 MHz ripple at slow_cold
 reads 0.498% against 0.491%, and the largest VCE during the tone at fast_hot falls from 1.245 to
 1.173 V, by RCC's drop (signoff sim runs of each bench).
+
+The rows over fixed seeds moved in the clean-clone CI run that followed, while the nominal runs did
+not: fo at tt over 16 seeds spans 57.06 to 61.24 kHz against 57.38 to 61.05 kHz, and the output
+offset -111.9 to +102.1 nA against -108.1 to +193.0 nA. The likely cause, not checked by a run of
+its own, is the order of the draws: ngspice draws the kit's mismatch device by device as it reads
+the netlist, and MNPU and RCC come before vi_input, the core and out_mirror, so each seed now gives
+those devices other draws. Every mismatch row holds.

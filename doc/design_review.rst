@@ -179,11 +179,13 @@ from the signoff run of the current design that the README lists; the others nam
      - (14) ccol sat 0.4 to 0.5 V below the bases of Q2, Q3 and Q8: VCE 0.17 V at rest at slow_cold,
        0.08 V for Q8 at m = 1, where THD was -35.8 dB.
      - serious
-     - npn13G2 collector followers QCC on vcas (`Findings on the collector change`_). At m = 0.44 the smallest VCE is 0.407, 0.488 and 0.432 V
-       at slow_cold, tt and fast_hot, and the largest 1.245 V at fast_hot. At m = 1 the smallest
-       is 0.345, 0.402 and 0.291 V and THD -35.3, -38.9 and -42.5 dB (extracted); the full-scale
-       THD comes mostly from outside the core (doc/design_notes.rst).
-     - vce_min, npn_vce, thd_full_scale (stretch)
+     - npn13G2 collector followers QCC on vcas (`Findings on the collector change`_), behind a
+       20 kohm collector resistor, with a start-up follower on vcas (row 43). At m = 0.44 the
+       smallest VCE is 0.440, 0.446 and 0.363 V at slow_cold, tt and fast_hot, and the largest
+       1.173 V at fast_hot. At m = 1 the smallest is 0.346, 0.346 and 0.204 V and THD -35.2, -38.7
+       and -42.1 dB (whole run); the full-scale THD comes mostly from outside the core
+       (doc/design_notes.rst).
+     - vce_min, npn_vce, npn_vce_ramp, npn_vce_ramp_1us, thd_full_scale (stretch)
    * - 23
      - (15) Seed 15 at fast_hot had no operating point; with rshunt = 1e11 every seed converged but
        fo moved 0.4% and Q 1.3%.
@@ -277,8 +279,8 @@ The reader's operating points of that first netlist (schematic, code 000):
        them.
      - serious
      - The bench probes every npn13G2 of the netlists, and measure.py fails when a listed probe is
-       missing; tests/test_sine_probes.py checks the list against the netlists. Over all 15 probes, vce_min_v is 0.407 V at slow_cold and
-       vce_max_v 1.245 V at fast_hot (extracted).
+       missing; tests/test_sine_probes.py checks the list against the netlists. Over all 15
+       probes, vce_min_v is 0.363 V and vce_max_v 1.173 V, both at fast_hot (whole run).
      - vce_min, npn_vce
    * - 28
      - The change's VBE table was wrong: one npn13G2 at 1 uA has 0.710, 0.665 and 0.574 V, with
@@ -299,7 +301,8 @@ The reader's operating points of that first netlist (schematic, code 000):
      - At codes -3 and -4 and fast_hot, QCC's VCE reaches 1.43 to 1.53 V and its base current
        reverses.
      - minor
-     - Same fix: QCC's VCE is 1.224 V at code 100 and 1.240 V at 000 (fast_hot, as row 29).
+     - Same fix: QCC's VCE is 1.167 V at code 100 and at 000 (fast_hot, operating points of the
+       idle bench's deck, with the collector resistor of row 43).
      - npn_vce at code 000
    * - 31
      - The collector change lowers the resistance that the follower loop's zero sees by 12 to 20%,
@@ -470,6 +473,25 @@ the others name their run.
        and XSBIT0 leak 40.0 and 24.6 nA at fast_hot and raise Io by 0.55% (1.3344 against
        1.3271 uA without them, idle bench on a copy of the netlist).
      - sat_margin rows; offset_mismatch
+
+Findings on supply ramps
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix and figure after it
+     - Covered by
+   * - 43
+     - QCC reached 2.05 V VCE on a 10 us supply ramp, 2.49 V on 1 us, fast_hot.
+     - serious
+     - Start-up follower MNPU on vcas, 20 kohm at QCC's collectors, larger CFEED: 1.31 and
+       1.42 V (whole run).
+     - npn_vce_ramp, npn_vce_ramp_1us
 
 Budget of the mismatch
 ----------------------

@@ -25,56 +25,58 @@ loops and capacitors and cancels to first order.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/ilotra.toml` on the extracted core
-(lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the
-other four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss,
-2.25 V, 0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them.
-The model, noise budget, logic and flow rows name their own view in the last column. The run is
-the sign-off of a clean-clone CI run of the design with the trimmed vref string and the present
-out_mirror (28 min 57 s in all), in which every binding row holds and every run has an operating
-point. The two stretch rows that miss stand in signoff/pending. doc/datasheet.rst holds the same
-figures in its results table (doc/results.rst, written by `make results`).
+(lpf_core drawn in Magic and extracted with its capacitance) and the schematic netlists of the other
+four blocks with their estimated wire loads, at the corners tt (2.5 V, 27 C), slow_cold (ss, 2.25 V,
+0 C) and fast_hot (ff, 2.75 V, 85 C), with 16 fixed mismatch seeds where a row names them. The
+model, noise budget, logic and flow rows name their own view in the last column. The run is the
+sign-off of a clean-clone CI run of the present design, with the start-up follower on vcas and the
+QCC collector resistor (22 min 26 s in all), in which every binding row holds and every run has an
+operating point. The two stretch rows that miss stand in signoff/pending. doc/datasheet.rst holds
+the same figures in its results table (doc/results.rst, written by `make results`).
 
 | Row | Limit | Worst figure | Range over the runs | Status, view |
 |---|---|---|---|---|
-| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.752 kHz at slow_cold | 48.752 to 72.451 | met, extracted core, other blocks schematic |
-| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0126 at slow_cold | 2.0126 to 2.0507 | met, extracted core, other blocks schematic |
-| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 57.383 kHz at tt sample 15 | 57.383 to 61.045 | met, extracted core, other blocks schematic |
-| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 2.1692 at tt sample 3 | 1.9616 to 2.1692 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo, untrimmed | at least 45, at most 80 kHz | 48.752 kHz at slow_cold | 48.752 to 72.453 | met, extracted core, other blocks schematic |
+| Quality factor Q, untrimmed | at least 1.7, at most 2.4 | 2.0126 at slow_cold | 2.0126 to 2.0506 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo over fixed-seed mismatch at typical | at least 45, at most 80 kHz | 57.059 kHz at tt sample 4 | 57.059 to 61.239 | met, extracted core, other blocks schematic |
+| Quality factor Q over fixed-seed mismatch at typical | at least 1.7, at most 2.4 | 2.1899 at tt sample 3 | 1.9367 to 2.1899 | met, extracted core, other blocks schematic |
 | Passband gain at 10 kHz over the DC gain, transient, typical | at least 0.98, at most 1.07 | 1.0248 at tt | 1.0248 | met, extracted core, other blocks schematic |
 | Passband gain at 10 kHz over the DC gain, transient | at least 0.95, at most 1.1 | 1.0368 at slow_cold | 1.016 to 1.0368 | met, extracted core, other blocks schematic |
-| THD at m = 0.44, 10 kHz | at most -40 dB | -55.953 dB at slow_cold | -60.165 to -55.953 | met, extracted core, other blocks schematic |
-| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.2449 V at fast_hot | 1.2449 | met, extracted core, other blocks schematic |
-| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.5031 nA at fast_hot | 1.006 to 1.5031 | met, extracted core, other blocks schematic |
-| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.021867 % of full scale at slow_cold | 0.016042 to 0.021867 | met, extracted core, other blocks schematic |
-| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.491 % of full scale at slow_cold | 0.31188 to 0.491 | met, extracted core, other blocks schematic |
+| THD at m = 0.44, 10 kHz | at most -40 dB | -55.953 dB at slow_cold | -60.168 to -55.953 | met, extracted core, other blocks schematic |
+| Highest collector-emitter voltage of any npn13G2 during the 10 kHz tone | at most 1.5 V | 1.1725 V at fast_hot | 1.1725 | met, extracted core, other blocks schematic |
+| Integrated output noise, 1 Hz to 200 kHz, rms | at most 2 nA | 1.503 nA at fast_hot | 1.006 to 1.503 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 10 kHz | at most 1 % of full scale | 0.021881 % of full scale at slow_cold | 0.015117 to 0.021881 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 1 MHz | at most 1 % of full scale | 0.49792 % of full scale at slow_cold | 0.32651 to 0.49792 | met, extracted core, other blocks schematic |
 | Supply current from the 2.5 V rail, idle, from a transient | at most 45 uA | 22.781 uA at tt | 22.781 | met, extracted core, other blocks schematic |
-| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8091 us at slow_cold | 8.4773 to 9.8091 | met, extracted core, other blocks schematic |
-| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.0945 dB at slow_cold | -9.7698 to -9.0945 | met, extracted core, other blocks schematic |
-| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 74.57 deg at fast_hot | 74.57 to 77.942 | met, extracted core, other blocks schematic |
-| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.83639 % at slow_cold | 0.65137 to 0.83639 | met, model, parameters from the extracted core and schematic blocks |
-| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.1477 dB at slow_cold | 0.1316 to 0.1477 | met, noise budget estimate against the extracted core |
+| Bias current reaches 90% of its final value after a supply ramp | at most 50 us | 9.8086 us at slow_cold | 8.4762 to 9.8086 | met, extracted core, other blocks schematic |
+| Peak loop gain of the self-biased PTAT loop, over frequency | at most -3 dB | -9.1071 dB at slow_cold | -9.7698 to -9.1071 | met, extracted core, other blocks schematic |
+| Smallest phase margin of the negative-feedback loops: the core's input follower loop and the vlift regulator | at least 45 deg | 74.564 deg at fast_hot | 74.564 to 77.943 | met, extracted core, other blocks schematic |
+| SystemVerilog model fo against the transistors at the same corner | at most 5 % | 0.83644 % at slow_cold | 0.64994 to 0.83644 | met, model, parameters from the extracted core and schematic blocks |
+| Noise budget at m = 0 against ngspice .noise, absolute difference | at most 2 dB | 0.1477 dB at slow_cold | 0.1317 to 0.1477 | met, noise budget estimate against the extracted core |
 | Failures of the self-checking trim logic bench and reset test | at most 0 | 0 at tt | 0 | met, RTL and model in Icarus |
 | Worst setup and hold slack of the routed trim logic, slow and fast | at least 0 ns | 0.2354 ns at tt | 0.2354 | met, routed trim register |
 | Routing and antenna violations of the trim logic | at most 0 | 0 at tt | 0 | met, routed trim register |
 | SNR at m = 0.44, noise budget | at least 50 dB | 47.97 dB at tt | 47.97 | missed, stretch, noise budget estimate against the extracted core |
-| fo error from 61 kHz after trim at the best code | at most 10 % | 3.363 % at tt | 1.0807 to 3.363 | met, stretch, extracted core, other blocks schematic |
-| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.777 kHz at slow_cold | 48.777 to 72.496 | met, extracted core, other blocks schematic |
-| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 47.474 kHz at slow_cold sample 15 | 47.474 to 74.988 | met, extracted core, other blocks schematic |
-| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 2.1651 at fast_hot sample 3 | 1.9353 to 2.1651 | met, extracted core, other blocks schematic |
-| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 46.073 kHz at slow_cold, 3sigma of 16 samples | 46.073 to 77.232 | met, extracted core, other blocks schematic |
-| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.8388 at slow_cold, 3sigma of 16 samples | 1.8388 to 2.2364 | met, extracted core, other blocks schematic |
-| Largest gain from vid to iout from 3 to 30 MHz, relative to the gain at 1 kHz | at most -55 dB | -55.475 dB at fast_hot | -59.077 to -55.475 | met, extracted core, other blocks schematic |
-| Output DC error iout - Io, idle, over fixed-seed mismatch at typical, every seed | at least -250, at most 250 nA | 193.04 nA at tt sample 15 | -108.08 to 193.04 | met, extracted core, other blocks schematic |
-| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.36284 V at fast_hot | 0.36284 to 0.44559 | met, extracted core, other blocks schematic |
-| THD at m = 1, 10 kHz | at most -40 dB | -35.247 dB at slow_cold modulation=1 | -42.081 to -35.247 | missed, stretch, extracted core, other blocks schematic |
-| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point | at least 50 mV | 81.064 mV at slow_cold | 81.064 to 115.07 | met, extracted core, other blocks schematic |
+| fo error from 61 kHz after trim at the best code | at most 10 % | 3.3629 % at tt | 1.0807 to 3.3629 | met, stretch, extracted core, other blocks schematic |
+| Cutoff frequency fo in a client deck that includes the top netlist alone | at least 45, at most 80 kHz | 48.777 kHz at slow_cold | 48.777 to 72.498 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 45, at most 80 kHz | 47.17 kHz at slow_cold sample 4 | 47.17 to 75.2 | met, extracted core, other blocks schematic |
+| Quality factor Q over fixed-seed mismatch at slow_cold and fast_hot, every seed | at least 1.7, at most 2.4 | 1.9059 at slow_cold sample 1 | 1.9059 to 2.1842 | met, extracted core, other blocks schematic |
+| Cutoff frequency fo, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 45, at most 80 kHz | 46.298 kHz at slow_cold, 3sigma of 16 samples | 46.298 to 76.269 | met, extracted core, other blocks schematic |
+| Quality factor Q, mean plus and minus 3 sigma over 16 seeds, at slow_cold and fast_hot | at least 1.7, at most 2.4 | 1.8239 at slow_cold, 3sigma of 16 samples | 1.8239 to 2.2368 | met, extracted core, other blocks schematic |
+| Largest gain from vid to iout from 3 to 30 MHz, relative to the gain at 1 kHz | at most -55 dB | -55.752 dB at fast_hot | -59.853 to -55.752 | met, extracted core, other blocks schematic |
+| Output DC error iout - Io, idle, over fixed-seed mismatch at typical, every seed | at least -250, at most 250 nA | -111.91 nA at tt sample 3 | -111.91 to 102.08 | met, extracted core, other blocks schematic |
+| Smallest collector-emitter voltage of any npn13G2 during the 10 kHz tone at m = 0.44 | at least 0.3 V | 0.363 V at fast_hot | 0.363 to 0.44555 | met, extracted core, other blocks schematic |
+| THD at m = 1, 10 kHz | at most -40 dB | -35.247 dB at slow_cold modulation=1 | -42.084 to -35.247 | missed, stretch, extracted core, other blocks schematic |
+| Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point | at least 50 mV | 81.067 mV at slow_cold | 81.067 to 115.07 | met, extracted core, other blocks schematic |
 | Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point, trim code 011 | at least 50 mV | 62.597 mV at slow_cold trim_code=3 | 62.597 to 86.517 | met, extracted core, other blocks schematic |
 | Smallest Vds - Vdsat of every MOS current source, sink and cascode at the operating point, trim code 100 | at least 50 mV | 68.332 mV at slow_cold trim_code=4 | 68.332 to 99.423 | met, extracted core, other blocks schematic |
-| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 41.681 us at slow_cold | 29.847 to 41.681 | met, extracted core, other blocks schematic |
-| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.212 us at slow_cold temp=85 vdd=2.25 | 31.255 to 42.212 | met, extracted core, other blocks schematic |
-| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -55.957 dB at slow_cold vcm=0.6 | -60.6 to -55.957 | met, extracted core, other blocks schematic |
-| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.021868 % of full scale at slow_cold vcm=0.85 | 0.01604 to 0.021868 | met, extracted core, other blocks schematic |
-| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.49103 % of full scale at slow_cold vcm=0.85 | 0.31188 to 0.49103 | met, extracted core, other blocks schematic |
+| Output current reaches 90% of its DC value after a supply ramp | at most 50 us | 41.696 us at slow_cold | 29.846 to 41.696 | met, extracted core, other blocks schematic |
+| Output current reaches 90% of its DC value after a supply ramp, at 2.25 V and 85 C | at most 50 us | 42.216 us at slow_cold temp=85 vdd=2.25 | 31.256 to 42.216 | met, extracted core, other blocks schematic |
+| Highest collector-emitter voltage of any conducting npn13G2 after a supply ramp of 10 us | at most 1.5 V | 1.306 V at fast_hot | 1.306 | met, extracted core, other blocks schematic |
+| Highest collector-emitter voltage of any conducting npn13G2 after a supply ramp of 1 us | at most 1.5 V | 1.424 V at fast_hot ramp_time=1e-06 | 1.424 | met, extracted core, other blocks schematic |
+| THD at m = 0.44, 10 kHz, at both ends of the input common-mode range | at most -40 dB | -55.957 dB at slow_cold vcm=0.6 | -60.602 to -55.957 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 10 kHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.021882 % of full scale at slow_cold vcm=0.85 | 0.015116 to 0.021882 | met, extracted core, other blocks schematic |
+| Output ripple for a 50 mV supply tone at 1 MHz, at both ends of the input common-mode range | at most 1 % of full scale | 0.49795 % of full scale at slow_cold vcm=0.85 | 0.3265 to 0.49795 | met, extracted core, other blocks schematic |
 | SystemVerilog model fo, from its step response, with parameters from the block benches | at least 45, at most 80 kHz | 49.16 kHz at slow_cold | 49.16 to 72.923 | met, model, parameters from the extracted core and schematic blocks |
 
 The core alone, `signoff run signoff/lpf_core.toml`: zero DRC errors, an LVS match, and core_q
@@ -234,7 +236,7 @@ ramps, writes ramp_end.ic, and runs a copy of itself that includes the start val
 | lpf_core | xschem/lpf_core.sch, layout/lpf_core.tcl | Q1 to Q10 (432 npn13G2 instances), C1 and C2 as 16 units of 6.25 pF each, 1.35 pF follower compensation, 7.35 pF across Q5, 36 pF from vlift to vssa; drawn and extracted |
 | vi_input | xschem/vi_input.sch | degenerated PMOS pair, 1 uA split tails, 1 Mohm rppd, output Iin sunk at node a |
 | ptat_bias | xschem/ptat_bias.sch | npn13G2 delta-VBE cell of 16 and 128 instances, trimmed rppd, start-up kick on vbp and vbpc, vbp and vbpc gate lines |
-| bias_sources | xschem/bias_sources.sch | PMOS unit sources into the core, 2 Io sink at x2, vbn, vcas from a replica stack trimmed with Io, npn13G2 collector followers onto ccol, lift regulator |
+| bias_sources | xschem/bias_sources.sch | PMOS unit sources into the core, 2 Io sink at x2, vbn, vcas from a replica stack trimmed with Io, npn13G2 collector followers onto ccol behind a 20 kohm collector resistor, a start-up follower that holds vcas near the supply until its feed is live, lift regulator |
 | out_mirror | xschem/out_mirror.sch | collector cascode of Q6 and a cascoded 1:1 PMOS mirror to iout |
 | ilotra_lpf | spice/ilotra_lpf.spice | hand-written top level; ilotra_lpf_open exposes the three loop-break pairs for the stability benches |
 
@@ -305,6 +307,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | `make typical` | runs every bench once at tt |
 | `make crossings` | runs ac, idle, startup and loops once at the six crossings of crossings/crossings.toml, outside CI; doc/crossings.rst holds the figures |
 | `make robustness` | runs the ac bench over 16 seeds, the loops bench and the 24 client deck variants at tt, slow_cold and fast_hot, the step bench over 16 seeds and at code 111 at fast_hot, then `make crossings`, outside CI, and prints whether every run converged with fo and Q inside their rows, whether each client variant reached the live operating point, and the step bench's fo and Q beside the ac bench's; use `make -j2 robustness` |
+| `make supply-events` | holds every npn13G2 below 1.5 V of VCE at fast_hot on the return from a 20 us dip of vdda to 0 V and on a 1 ms supply ramp (robustness/transient.toml), outside CI |
 | `make test` | the tests that CI runs |
 | `make flow` | places and routes the trim register in build/flow and prints its slack and violations |
 | `make plots-transistor` | draws the datasheet plots in doc/ from signoff sim runs in build/plots, outside CI |
@@ -328,6 +331,7 @@ While you design, `signoff sim signoff/ilotra.toml BENCH --corner tt` runs one b
 | client | fo_khz, q | the top netlist alone in a plain deck, as an integrator writes it: op, then AC from vid to iout |
 | core | q, fo_khz | lpf_core alone, extracted, fed by bench sources at Io = 1 uA; AC from Iin to Q6's collector (signoff/lpf_core.toml) |
 | step | fo_khz, q | a 20 mV step on vid after a supply ramp from zero, with no operating point solved; fo and Q of the one pole pair fitted to the ringing (robustness/transient.toml, outside CI) |
+| supply_events | vce_dip_max_v, vce_slow_ramp_max_v | from every node at zero, a 10 us ramp and then a dip of vdda to 0 V for 20 us with a 10 us return, and a 1 ms ramp; highest VCE of every npn13G2 while it conducts, on the return and on the slow ramp (robustness/transient.toml, outside CI) |
 | budget | spice_error_db, snr_db, cross_term_db, td_match_db, split and source figures | command bench benches/budget.py: the noise budget at the corner's Io, UT and C against .noise of the whole filter |
 | model | fo_error_pct, fo_khz, q and the model's parameters | block runs for the parameters, the model's step response in Icarus, and the ac bench of the whole filter |
 | logic | failures | the trim register and the model in Icarus, with the reset test (no corners) |
@@ -397,21 +401,21 @@ paper's set and 2.43 dB for Ilotra's, and within 1 Hz to 200 kHz 7.94 and 2.53 d
 
 ## Open items
 
-signoff/pending lists every figure not yet met and every part not yet built, and CI prints it.
-The SNR stretch row misses 50 dB (see Noise budget), and THD at full scale (a stretch row) misses
--40 dB at slow_cold and tt. At fast_hot ngspice's Newton's iteration never converges, because of
-its VBIC convergence test with the kit's npn13G2 card at hbt_bcs and 85 C, so gmin stepping decides
-every operating point there. In the present design every run of the sign-off has one, and the step
-bench of `make robustness` gives fo and Q for any run that has none (design notes, "Operating point
-from a dead start"). `make robustness` reaches the live point in every ac, loops and step run and
-in all 24 client decks started from the supply ramp, and its summary fails on the five client decks
-without the ramp start that have no operating point (see Using the filter in a deck). `make
-crossings` finds the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C,
-and the stopband 0.85 dB past its row at slow devices with fast passives (design notes, "Crossings
-at the trim extremes"). A whole CI run takes 28 min 57 s, past the 20 min it should take, because
-the ripple bench's common-mode runs at fast_hot spend many minutes in rejected steps (design notes,
-"Run time of the whole sign-off").
+signoff/pending lists every figure not yet met and every part not yet built, and CI prints it. The
+SNR stretch row misses 50 dB (see Noise budget), and THD at full scale (a stretch row) misses -40 dB
+at slow_cold and tt. At fast_hot ngspice's Newton's iteration never converges, because of its VBIC
+convergence test with the kit's npn13G2 card at hbt_bcs and 85 C, so gmin stepping decides every
+operating point there. In the present design every run of the sign-off has one, and the step bench
+of `make robustness` gives fo and Q for any run that has none (design notes, "Operating point from a
+dead start"). `make robustness` reaches the live point in every ac, loops and step run and in all 24
+client decks started from the supply ramp, and its summary fails on the five client decks without
+the ramp start that have no operating point (see Using the filter in a deck). `make crossings` finds
+the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C, and the stopband
+0.85 dB past its row at slow devices with fast passives (design notes, "Crossings at the trim
+extremes"). A whole CI run takes 22 min 26 s, past the 20 min it should take, of which the filter's
+spec check takes 1055 s and its faults 119 s (design notes, "Run time of the whole sign-off").
 
-doc/design_review.rst holds the review of the plan, of the first cut, of the drawn core and of the operating-point work, with the test that
-covers each finding and the mismatch budget; doc/design_notes.rst holds the failures met while the
-circuit was built, and doc/crossings.rst the figures of the crossings.
+doc/design_review.rst holds the review of the plan, of the first cut, of the drawn core and of the
+operating-point work, and the finding on supply ramps, with the test that covers each finding and
+the mismatch budget; doc/design_notes.rst holds the failures met while the circuit was built, and
+doc/crossings.rst the figures of the crossings.
