@@ -58,16 +58,17 @@ ss_high_cold,ss_low_hot,ff_low_hot,ff_high_cold,slow_devices_fast_passives,fast_
 Results
 -------
 
-The last run, from `make robustness` after the supply-ramp start replaced the stored guesses and
-after the larger Q1 to Q6 and the lower vbpc (extracted core, `make crossings`). The limits are the
-rows of signoff/ilotra.toml: fo 45 to 80 kHz, Q 1.7 to 2.4, supply current at most 45 uA (a tt row,
+The last run, from `make robustness` after the start-up follower on vcas and the QCC collector
+resistor were added (extracted core, `make crossings`). The limits are the rows of
+signoff/ilotra.toml: fo 45 to 80 kHz, Q 1.7 to 2.4, supply current at most 45 uA (a tt row,
 printed here for reference), both start-up times at most 50 us, phase margin at least 45 degrees.
-The startup bench also ran at 2.25 V and 85 C at each crossing, for the row
-output_startup_low_hot.
+The startup bench also ran at 2.25 V and 85 C and with a 1 us ramp at each crossing, for the rows
+output_startup_low_hot and npn_vce_ramp_1us. The last column is the highest VCE of any conducting
+npn13G2 on the 10 us and the 1 us ramp, for which the specification sets a limit at fast_hot alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 8 10 10 12 12
+   :widths: 24 9 8 10 9 9 9 12
 
    * - Crossing
      - fo, kHz
@@ -76,53 +77,63 @@ output_startup_low_hot.
      - Bias t90, us
      - Output t90, us
      - Phase margin, deg
+     - VCE on ramps, V
    * - ss_high_cold
-     - 48.720
-     - 2.0141
-     - 18.954
-     - 8.4528
-     - 40.263
+     - 48.782
+     - 2.0134
+     - 18.952
+     - 8.4507
+     - 40.010
      - 77.28
+     - 1.628, 1.707
    * - ss_low_hot
-     - 47.602
-     - 1.9848
-     - 24.414
-     - 10.254
-     - 42.426
+     - 47.661
+     - 1.9838
+     - 24.410
+     - 10.253
+     - 42.216
      - 78.04
+     - 1.370, 1.438
    * - ff_low_hot
-     - 72.270
-     - 2.0510
-     - 30.161
+     - 72.403
+     - 2.0500
+     - 30.156
      - 10.239
-     - 31.394
+     - 31.257
      - 75.95
+     - 1.276, 1.332
    * - ff_high_cold
-     - 73.226
-     - 2.0538
-     - 23.239
-     - 7.7620
-     - 29.488
+     - 73.361
+     - 2.0519
+     - 23.236
+     - 7.7614
+     - 29.272
      - 69.55
+     - 1.479, 1.601
    * - slow_devices_fast_passives
-     - 72.297
-     - 2.0088
-     - 22.868
-     - 9.6824
-     - 31.722
+     - 72.407
+     - 2.0085
+     - 22.866
+     - 9.6818
+     - 31.554
      - 76.44
+     - 1.557, 1.612
    * - fast_devices_slow_passives
-     - 48.749
-     - 2.0560
-     - 24.934
-     - 8.2394
-     - 40.000
-     - 71.72
+     - 48.825
+     - 2.0551
+     - 24.931
+     - 8.2380
+     - 39.790
+     - 71.71
+     - 1.312, 1.421
 
-Every crossing now has an operating point in all four benches, and every figure meets its row. The
-same run gives stopband_db -55.47 dB at slow_devices_fast_passives, the least margin of the rows it
-prints, and sat_margin 51.6 mV at the same crossing. output_startup_low_hot is longest at ss
-(42.43 us at 2.25 V and 85 C).
+Every crossing has an operating point in the ac, startup and loops benches, and every figure above
+meets its row. The idle bench has none at ff_low_hot with trim code 011, where a transient from the
+supply ramp gives a smallest saturation margin of 30.9 mV (doc/design_notes.rst, "npn13G2 VCE on
+supply ramps"), and at ss_low_hot code 011 the input stage's cascodes run at -31.9 mV against Vdsat
+(doc/design_notes.rst, "Crossings at the trim extremes"). The same run gives stopband_db -54.42 dB
+at slow_devices_fast_passives, 0.58 dB past its row, which the specification holds at its three
+corners. output_startup_low_hot is longest at ss (42.22 us at 2.25 V and 85 C).
 
 Earlier runs
 ------------

@@ -946,13 +946,14 @@ from a 20 us dip to 0 V and 1.167 V on a 1 ms ramp from `make supply-events`. Th
 bounds VCE at fast_hot only. At tt the ramps give 1.492 V (10 us) and 1.556 V (1 us), and at
 slow_cold 1.540 and 1.612 V, all QCC at or near the end of the ramp, where MNPU's VGS is larger.
 
-The rest of the filter did not move: the idle bench gives the offset at slow_cold as before (-5.164
-nA) with its saturation margins within 3 uV, and at fast_hot the margins of the last whole run
-(115.07, 86.517 and 99.423 mV at codes 000, 011 and 100), all 16 fast_hot seeds of the ac bench
-converge (fo 70.20 to 75.20 kHz, stopband -55.75 dB at the nominal run), and the start-up times at
-slow_cold are 9.81 us and 41.70 us (42.22 us at 2.25 V and 85 C). The 1 MHz ripple at slow_cold
-reads 0.498% against 0.491%, and the largest VCE during the tone at fast_hot falls from 1.245 to
-1.173 V, by RCC's drop (signoff sim runs of each bench).
+The rest of the filter did not move: ccol sits at 1.354 V at slow_cold and 1.510 V at fast_hot as
+before, the idle bench gives the offset at slow_cold as before (-5.164 nA) with its saturation
+margins within 3 uV, and at fast_hot the margins of the last whole run (115.07, 86.517 and 99.423 mV
+at codes 000, 011 and 100), all 16 fast_hot seeds of the ac bench converge (fo 70.20 to 75.20 kHz,
+stopband -55.75 dB at the nominal run), and the start-up times at slow_cold are 9.81 us and 41.70 us
+(42.22 us at 2.25 V and 85 C). The 1 MHz ripple at slow_cold reads 0.498% against 0.491%, and the
+largest VCE during the tone at fast_hot falls from 1.245 to 1.173 V, by RCC's drop (signoff sim runs
+of each bench).
 
 The rows over fixed seeds moved in the clean-clone CI run that followed, while the nominal runs did
 not: fo at tt over 16 seeds spans 57.06 to 61.24 kHz against 57.38 to 61.05 kHz, and the output
@@ -960,3 +961,23 @@ offset -111.9 to +102.1 nA against -108.1 to +193.0 nA. The likely cause, not ch
 its own, is the order of the draws: ngspice draws the kit's mismatch device by device as it reads
 the netlist, and MNPU and RCC come before vi_input, the core and out_mirror, so each seed now gives
 those devices other draws. Every mismatch row holds.
+
+`make robustness` after the fix reaches the live point in every ac run over 16 seeds at the three
+corners, in every loops and step run, and in all 24 client decks from the supply ramp (Newton's
+iteration alone at tt and slow_cold, gmin stepping at fast_hot). Without the ramp, 20 of 24 decks
+converge with no start and 20 of 24 with the fifteen lines, against 21 and 22 before. The eight
+without an operating point are all at tt: with no start the four decks with a straight supply, and
+with the lines the straight supply with independent inputs and the 10 ohm supply with controlled
+inputs, each with the trim pins tied or through 1 kohm. slow_cold and fast_hot converge in all 48.
+
+In the crossings of the same run the idle bench at ff, 2.25 V and 85 C, code 011, has no operating
+point (dynamic and true gmin stepping and source stepping fail), where the run before the fix had
+one. Copies of that deck converge by dynamic gmin stepping without MNPU, without RCC, with MNPU at
+20u/1u or 40u/2u, and with RCC at 10 or 40 kohm, and all of them give the same supply current,
+37.78 uA, so the loss follows gmin stepping at ff and 85 C and not a second state. A transient from
+the supply ramp on the deck as built, which needs no operating point, gives a smallest margin of
+30.9 mV (vi_input M3) and 37.78 uA, the figures of the run before the fix. The other 17 idle runs
+of the crossings converge, code 011 at ss, 2.25 V and 85 C still gives -31.9 mV, and the stopband
+at slow devices with fast passives reads -54.42 dB, 0.58 dB past its row. On the ramps the crossings
+give 1.28 to 1.63 V on 10 us and 1.33 to 1.71 V on 1 us, highest at ss, 2.75 V and 0 C, where the
+specification sets no limit (`make crossings`).

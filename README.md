@@ -213,8 +213,8 @@ reaches the same live operating point.
 | Start | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Supply ramp | 8 of 8, Newton's iteration alone | 8 of 8, Newton's iteration alone | 8 of 8, through gmin stepping |
-| Fifteen lines | 6 of 8 | 8 of 8 | 8 of 8 |
-| None | 6 of 8 | 8 of 8 | 7 of 8 |
+| Fifteen lines | 4 of 8 | 8 of 8 | 8 of 8 |
+| None | 4 of 8 | 8 of 8 | 8 of 8 |
 | Live point: Io, fo, Q | 1.0018 uA, 58.98 kHz, 2.034 | 0.8273 uA, 48.78 kHz, 2.012 | 1.3344 uA, 72.50 kHz, 2.049 |
 
 From the fifteen lines or from no start, ngspice reaches the operating point only through gmin
@@ -408,12 +408,14 @@ convergence test with the kit's npn13G2 card at hbt_bcs and 85 C, so gmin steppi
 operating point there. In the present design every run of the sign-off has one, and the step bench
 of `make robustness` gives fo and Q for any run that has none (design notes, "Operating point from a
 dead start"). `make robustness` reaches the live point in every ac, loops and step run and in all 24
-client decks started from the supply ramp, and its summary fails on the five client decks without
-the ramp start that have no operating point (see Using the filter in a deck). `make crossings` finds
-the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C, and the stopband
-0.85 dB past its row at slow devices with fast passives (design notes, "Crossings at the trim
-extremes"). A whole CI run takes 22 min 26 s, past the 20 min it should take, of which the filter's
-spec check takes 1055 s and its faults 119 s (design notes, "Run time of the whole sign-off").
+client decks started from the supply ramp, and its summary fails on the eight client decks without
+the ramp start that have no operating point, all at tt (see Using the filter in a deck). `make
+crossings` finds the input stage's cascodes out of saturation at trim code 011 at 2.25 V and 85 C,
+where the idle bench at ff has no operating point and a transient from the supply ramp stands in for
+it, and the stopband 0.58 dB past its row at slow devices with fast passives (design notes,
+"Crossings at the trim extremes" and "npn13G2 VCE on supply ramps"). A whole CI run takes 22 min 26
+s, past the 20 min it should take, of which the filter's spec check takes 1055 s and its faults 119
+s (design notes, "Run time of the whole sign-off").
 
 doc/design_review.rst holds the review of the plan, of the first cut, of the drawn core and of the
 operating-point work, and the finding on supply ramps, with the test that covers each finding and
