@@ -9,7 +9,7 @@ Vid vid 0 0
 xdut vdda 0 vinp vinn iout trim2 trim1 trim0 ilotra_lpf
 
 * Bias, output and the terminals of every npn13G2
-.save v(xdut.xlpf.xptat.ptat_r) i(vsense)
+.save i(vsense)
 .include $ROOT/benches/npn_nodes.spice
 
 * Step at most 10 ns: the core wakes up sharply near 19 us at tt, and longer steps stopped there.
